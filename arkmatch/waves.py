@@ -1,0 +1,217 @@
+"""Bench waveform measures."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(Exception):
+    """A waveform file that can't be measured."""
+
+
+def load(path, wanted):
+    """{name: array} of the columns named in wanted, from an ngspice wrdata file with one time column and names."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise WaveError(f"{path}: can't read the waveforms ({error.strerror})") from None
+    names = lines[0].split() if lines else []
+    if not names or names[0] != "time":
+        raise WaveError(f"{path}: the first line must name the columns, starting with time (wrdata with wr_vecnames and wr_singlescale)")
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise WaveError(f"{path}: no column {missing[0]}; the file has {', '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise WaveError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise WaveError(f"{path}:{number}: expected {len(names)} finite numbers, got: {line.strip()[:60]}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise WaveError(f"{path}: fewer than two time points")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return {name: table[:, names.index(name)] for name in ["time", *wanted]}
+
+
+def supply(waves):
+    """The supply voltage of the run, from its v(vdd) column."""
+    level = float(np.median(waves["v(vdd)"]))
+    if level <= 0:
+        raise WaveError(f"the supply is {level:g} V")
+    return level
+
+
+def edges(time, signal, low, high):
+    """[(time, +1 or -1)] of the signal's edges, with hysteresis between low and high.
+
+    An edge is timed where the signal crosses the middle of the band, on the last crossing before it leaves the band.
+    """
+    middle = (low + high) / 2
+    state = None if low < signal[0] < high else bool(signal[0] >= high)
+    found, crossed = [], None
+    for index in range(1, len(time)):
+        before, after = signal[index - 1], signal[index]
+        if (before - middle) * (after - middle) < 0 or after == middle != before:
+            fraction = (middle - before) / (after - before)
+            crossed = time[index - 1] + fraction * (time[index] - time[index - 1])
+        if after >= high and state is not True:
+            if state is False:
+                found.append((crossed if crossed is not None else time[index], +1))
+            state, crossed = True, None
+        elif after <= low and state is not False:
+            if state is True:
+                found.append((crossed if crossed is not None else time[index], -1))
+            state, crossed = False, None
+    return found
+
+
+def crossings(time, signal, level, sense):
+    """Times at which the signal crosses level going up (sense +1) or down (-1), by linear interpolation."""
+    before, after = signal[:-1] - level, signal[1:] - level
+    index = np.nonzero((before * sense < 0) & (after * sense >= 0))[0]
+    fraction = before[index] / (before[index] - after[index])
+    return list(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def logic_edges(waves, name, level):
+    return edges(waves["time"], waves[name], 0.3 * level, 0.7 * level)
+
+
+def mean_between(time, signal, start, stop):
+    """Time average of a sampled signal from start to stop, by the trapezoid rule."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, signal)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def rate(waves):
+    """{rate_hz, idd_na, first_reset_us}: the period between the first two falls of VAP after the first reset."""
+    level = supply(waves)
+    time = waves["time"]
+    vap = logic_edges(waves, "v(xdut.vap)", level)
+    rises = [when for when, sense in vap if sense > 0]
+    figures = {}
+    if rises:
+        figures["first_reset_us"] = rises[0] * 1e6
+    falls = [when for when, sense in vap if sense < 0 and rises and when > rises[0]]
+    if len(falls) < 2:
+        print(f"rate: {len(falls)} events after the first reset in {time[-1] * 1e3:g} ms, so no period", file=sys.stderr)
+        figures["rate_hz"] = 0.0
+        figures["idd_na"] = -mean_between(time, waves["i(vdd)"], time[0], time[-1]) * 1e9
+        return figures
+    figures["rate_hz"] = 1 / (falls[1] - falls[0])
+    figures["idd_na"] = -mean_between(time, waves["i(vdd)"], falls[0], falls[1]) * 1e9
+    return figures
+
+
+def reset(waves):
+    """{vm_max_v, vm_min_v, swing_v} over the first whole cycle after the first reset.
+
+    The cycle runs from the first fall of VAP to the next, or to the end of the run. Vsw is VM where VAP has
+    dropped by 1 % of the supply at the start of that fall, before Cfb has moved VM by more than about 15 mV;
+    swing_v is the peak less Vsw.
+    """
+    level = supply(waves)
+    time, vm = waves["time"], waves["v(vm)"]
+    vap = logic_edges(waves, "v(xdut.vap)", level)
+    rises = [when for when, sense in vap if sense > 0]
+    falls = [when for when, sense in vap if sense < 0 and rises and when > rises[0]]
+    if not falls:
+        print("reset: no event after the first reset, so VM's range is taken over the whole run", file=sys.stderr)
+        return {"vm_max_v": float(vm.max()), "vm_min_v": float(vm.min())}
+    stop = falls[1] if len(falls) > 1 else time[-1]
+    inside = (time >= falls[0]) & (time <= stop)
+    figures = {"vm_max_v": float(vm[inside].max()), "vm_min_v": float(vm[inside].min())}
+    switched = [when for when in crossings(time, waves["v(xdut.vap)"], 0.99 * level, -1) if when <= falls[0]]
+    if not switched:
+        raise WaveError("VAP never left its high level before the first event, so Vsw is unknown")
+    figures["vsw_v"] = float(np.interp(switched[-1], time, vm))
+    figures["swing_v"] = figures["vm_max_v"] - figures["vsw_v"]
+    return figures
+
+
+# Four-phase order of one event: each signal edge must come once, and not before the edges it names.
+ORDER = {
+    ("v(xdut.vap)", -1): [],
+    ("v(req_y_n)", -1): [("v(xdut.vap)", -1)],
+    ("v(ack_y)", +1): [("v(req_y_n)", -1)],
+    ("v(req_x_n)", -1): [("v(ack_y)", +1)],
+    ("v(ack_x)", +1): [("v(req_x_n)", -1)],
+    ("v(xdut.rst_n)", -1): [("v(ack_x)", +1)],
+    ("v(xdut.vap)", +1): [("v(xdut.rst_n)", -1)],
+    ("v(req_y_n)", +1): [("v(xdut.vap)", +1)],
+    ("v(req_x_n)", +1): [("v(xdut.vap)", +1)],
+    ("v(ack_y)", -1): [("v(req_y_n)", +1)],
+    ("v(ack_x)", -1): [("v(req_x_n)", +1)],
+    ("v(xdut.rst_n)", +1): [("v(ack_x)", -1)],
+}
+HANDSHAKE = sorted({name for name, _ in ORDER})
+
+# Edges closer than this count as simultaneous. The bench's time points around an event are coarser than the
+# periphery's 5 ns edges, while its acknowledge comes about 0.7 us after a request, so a swapped order still shows.
+TOGETHER = 20e-9
+
+
+def cycle_ok(events):
+    """Whether one cycle's [(time, (signal, sense))] holds each edge of ORDER once, each after those it names."""
+    times = {}
+    for when, edge in events:
+        if edge not in ORDER or edge in times:
+            return False
+        times[edge] = when
+    if len(times) != len(ORDER):
+        return False
+    return all(times[before] <= times[edge] + TOGETHER for edge, needed in ORDER.items() for before in needed)
+
+
+def handshake(waves):
+    """{cycles_ok, cycles}: events whose handshake edges came in four-phase order.
+
+    A cycle runs from one fall of VAP to the next; the last one counts only if it completed within the run.
+    """
+    level = supply(waves)
+    events = sorted((when, (name, sense)) for name in HANDSHAKE for when, sense in logic_edges(waves, name, level))
+    starts = [when - TOGETHER for when, edge in events if edge == ("v(xdut.vap)", -1)]
+    cycles = [[event for event in events if start <= event[0] < stop] for start, stop in zip(starts, [*starts[1:], math.inf])]
+    good = sum(cycle_ok(cycle) for cycle in cycles)
+    return {"cycles_ok": good, "cycles": len(cycles)}
+
+
+MEASURES = {
+    "rate": (rate, ["v(vdd)", "v(xdut.vap)", "i(vdd)"]),
+    "reset": (reset, ["v(vdd)", "v(xdut.vap)", "v(vm)"]),
+    "handshake": (handshake, ["v(vdd)", *HANDSHAKE]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m arkmatch.waves", description="print a bench's figures as 'name = number'")
+    parser.add_argument("measure", choices=MEASURES)
+    parser.add_argument("file", help="the bench's wrdata file")
+    args = parser.parse_args(argv)
+    function, columns = MEASURES[args.measure]
+    try:
+        figures = function(load(args.file, columns))
+    except WaveError as error:
+        print(f"Error: {args.measure}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

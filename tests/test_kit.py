@@ -1,0 +1,79 @@
+"""Kit model includes and the rate bench's floor deck."""
+
+from pathlib import Path
+
+import pytest
+
+from arkmatch import floor, kit
+
+ROOT = Path(__file__).parent.parent
+LIMITS = ROOT / "signoff" / "pixel.limits.toml"
+
+
+def test_header_includes_files_directly():
+    print("tt header")
+    text = kit.header("tt", limits=LIMITS)
+    assert ".lib" not in text
+    assert "parameters_fet_tt.spice" in text and "gmin=1e-15" in text and ".param vdd=3.3" in text
+
+
+def test_header_moves_passives_with_corner():
+    print("ss header takes the high res and cap files")
+    text = kit.header("ss", limits=LIMITS)
+    assert "parameters_cap_high.spice" in text and "res_high__cap_high.spice" in text and "cap_nom" not in text
+
+
+def test_header_mismatch_section_and_seed():
+    print("a mismatch header")
+    text = kit.header("ff", mismatch=True, seed=7, limits=LIMITS)
+    assert ".param MC_MM_SWITCH=1" in text and "seed=7" in text
+
+
+def test_unknown_kit_fails():
+    print("the made-up kit nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.header("tt", kit="nokit", limits=LIMITS)
+
+
+def test_unknown_corner_fails():
+    print("a corner the limits file lacks")
+    with pytest.raises(kit.KitError, match="unknown corner 'fs'"):
+        kit.header("fs", limits=LIMITS)
+
+
+def test_missing_limits_fails(tmp_path):
+    print("a missing limits file")
+    with pytest.raises(kit.KitError, match="can't read the corner table"):
+        kit.corners(tmp_path / "none.toml")
+
+
+def test_floor_deck_limits_time_step(tmp_path):
+    print("the floor deck holds the transient to the given step")
+    bench = tmp_path / "rate.spice"
+    bench.write_text("* rate\nXdut a b pixel\n.include ../build/views/pixel.spice\n.control\ntran 10n 250m 0 100u\nwrdata rate.txt v(a)\n.endc\n.end\n")
+    text = floor.deck(bench, tmp_path / "pixel.spice", "tt", "25u")
+    assert "tran 10n 250m 0 25u" in text and "100u" not in text and text.count(".end\n") == 1
+    assert "build/views" not in text and f".include {(tmp_path / 'pixel.spice').resolve()}" in text
+
+
+def test_floor_deck_needs_one_transient(tmp_path):
+    print("a bench without a transient")
+    bench = tmp_path / "rate.spice"
+    bench.write_text("* rate\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(RuntimeError, match="expected one 'tran STEP STOP"):
+        floor.deck(bench, tmp_path / "pixel.spice", "tt", "25u")
+
+
+def test_mim_corner_spread_against_hand_values():
+    print("a 48 fF MiM capacitor at the cap corners")
+    # Hand values: 2.0 fF/um2 on 4.9 um sides; high 2.23 fF/um2 on 4.995 um (+15.9 %); low 1.78 fF/um2 on 4.805 um (-14.4 %)
+    typical = kit.mim_capacitance(4.75, 4.75)
+    assert typical == pytest.approx(48.02e-15, rel=1e-3)
+    assert kit.mim_capacitance(4.75, 4.75, "high") / typical - 1 == pytest.approx(0.159, abs=0.002)
+    assert kit.mim_capacitance(4.75, 4.75, "low") / typical - 1 == pytest.approx(-0.144, abs=0.002)
+
+
+def test_mim_unknown_corner_fails():
+    print("a passive corner the kit lacks")
+    with pytest.raises(kit.KitError, match="unknown passive corner"):
+        kit.mim_capacitance(4, 4, "hot")
