@@ -14,10 +14,10 @@ NOT_PIXEL := --tcl 'set xschem_libs {{/xschem/pixel\.sym$$}}'
 BENCHES := rate reset handshake
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all views layout test floor clean
+.PHONY: all views layout fit mc-fit test floor clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views fit
 
 views: build/views/pixel.spice build/gds/pixel.gds build/extracted/pixel.spice $(DECKS)
 
@@ -50,7 +50,18 @@ build/gds/pixel.gds: layout/pixel.tcl build/views/pixel_sizes.tcl
 build/extracted/pixel.spice: build/gds/pixel.gds build/views/pixel.spice signoff/pixel.toml
 	signoff extract signoff/pixel.toml pixel
 
-test: views
+# Mismatch coefficients: the CI size, which mismatch/pelgrom.toml holds, and a larger run
+FIT_SOURCES := arkmatch/__main__.py arkmatch/montecarlo.py arkmatch/pelgrom.py arkmatch/kit.py signoff/pixel.limits.toml
+
+fit: build/mismatch/pelgrom.toml
+
+build/mismatch/pelgrom.toml: $(FIT_SOURCES)
+	$(PYTHON) -m arkmatch fit --count 800 --runs build/mismatch/runs --out $@
+
+mc-fit: $(FIT_SOURCES)
+	$(PYTHON) -m arkmatch fit --count 800 --repeats 5 --seed 2001 --runs build/mismatch/runs-large --out build/mismatch/pelgrom-large.toml
+
+test: views fit
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pixel.toml; status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
