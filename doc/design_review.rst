@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-The architecture was reviewed before any circuit was drawn, and nine findings came out of it. This table gives each one in the project's terms, with the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose block is not built yet names the open item that holds it.
+*Design review of the architecture* lists nine findings, R1 to R9. This table gives each one in the project's terms, with the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose block is not built yet names the open item that holds it.
 
 Runs named below:
 
-* **Sign-off A** is ``signoff run signoff/pixel.toml`` (signoff 1.6c) on the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, with the planted faults.
+* **Sign-off A** is ``signoff run signoff/pixel.toml`` (signoff 1.6c) as ``.ci/run`` ran it on a clean clone of commit 5e7dd61 with an empty HOME: the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, and the planted faults.
 * **Probe P** is an ngspice run of the reset bench on the schematic with Cm cut to a quarter, at tt, with the kit's photodiode replaced by a plain ngspice junction of the same saturation current and capacitance. It is not a sign-off run.
 
 .. list-table::

@@ -67,6 +67,8 @@ with W and L the drawn sizes in um. Each coefficient comes with a 95 % interval 
 
 The coefficients are written to `mismatch/pelgrom.toml`, which is generated and committed. Sign-off's `[[rebuilt]]` compares it with the file that `make fit` writes in every run, and a test holds each A_Vt and A_C within 15 % of the value that the kit's model files give for the same convention. Decks write the kit's corner sections as direct includes (`arkmatch/kit.py`), because ngspice spends about 9 s reading the kit through `.lib`.
 
+The benches run ngspice's gear integration at reltol = 1e-5 with the time step held to 100 us. `make floor` runs the rate bench on the extracted pixel at tt with that limit and with 25 us: on commit 5e7dd61 the two rates differed by 0.0009 %, against a smallest measured sigma/mean of 0.19 %, and the run took 1.6 to 1.7 s of one thread (three runs). With reltol = 1e-4, the rate of one ff mismatch sample moved by up to 0.07 % across eight step settings, which is why the benches use 1e-5.
+
 ## Layout
 
 `layout/pixel.tcl` draws the pixel in Magic with the kit's device generators, from the same sizes as the netlist, and writes `build/gds/pixel.gds`. No GDS is committed.
