@@ -11,7 +11,6 @@ from . import kit, waves
 
 TRAN = re.compile(r"(?m)^(tran\s+\S+\s+\S+)(\s+\S+\s+\S+)?\s*$")
 OWN_CELL = re.compile(r"(?m)^\.include\s+\S*build/views/\S+\s*$")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 def deck(bench, netlist, corner, limit):
@@ -27,16 +26,15 @@ def deck(bench, netlist, corner, limit):
 
 def run(bench, netlist, corner, limit, folder):
     """Run the bench once, on one thread. Returns (figures, processor seconds)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    folder = kit.run_folder(folder)
     (folder / "run.sp").write_text(deck(bench, netlist, corner, limit))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    trouble = [line for line in (done.stdout + done.stderr).split("\n") if re.match(r"\s*(Error|.*Timestep too small)", line)]
-    if done.returncode or trouble:
-        raise RuntimeError(f"ngspice failed in {folder}: {(trouble or ['exit code %d' % done.returncode])[0]}")
+    found = kit.trouble(done.stdout + done.stderr)
+    if done.returncode or found:
+        raise RuntimeError(f"ngspice failed in {folder}: {found or f'exit code {done.returncode}'}")
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return waves.rate(waves.load(folder / "rate.txt", waves.MEASURES["rate"][1])), seconds
 

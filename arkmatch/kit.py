@@ -9,6 +9,8 @@ from pathlib import Path
 KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 LIMITS = Path("signoff/pixel.limits.toml")
 OPTIONS = "gmin=1e-15"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
 
 
 class KitError(Exception):
@@ -22,6 +24,20 @@ class Corner:
     vdd: float
     temp: float
     passives: str = "typ"
+
+
+def run_folder(folder):
+    """Make a run folder whose ngspice start-up file holds the run to one thread."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def trouble(log):
+    """The first line of an ngspice log that makes its results worthless, or None."""
+    found = TROUBLE.search(log)
+    return found[0].strip() if found else None
 
 
 def corners(limits=LIMITS):

@@ -3,7 +3,6 @@
 import concurrent.futures
 import math
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,8 +23,6 @@ DRAIN = 0.1
 CURRENT = 100e-9
 SWEEP = (0.2, 1.8, 0.005)
 FREQUENCY = 1e6
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
 
 
 class MonteCarloError(Exception):
@@ -76,18 +73,16 @@ def deck(geometry, count, seed, corner="tt"):
 
 def simulate(text, folder, minutes=10):
     """Run one deck in its own folder on one thread. Returns the raw file's path."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    folder = kit.run_folder(folder)
     netlist = folder / "run.sp"
     netlist.write_text(text)
     for old in (folder / "run.raw", folder / "run.log"):
         old.unlink(missing_ok=True)
     code = NGspiceSimulator.run(netlist, timeout=minutes * 60, cwd=folder, exe_log=True)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    trouble = TROUBLE.search(log)
-    if code or trouble:
-        raise MonteCarloError(f"{folder}: ngspice failed ({trouble[0].strip() if trouble else f'exit code {code}'})")
+    found = kit.trouble(log)
+    if code or found:
+        raise MonteCarloError(f"{folder}: ngspice failed ({found or f'exit code {code}'})")
     if not (folder / "run.raw").is_file():
         raise MonteCarloError(f"{folder}: ngspice wrote no raw file")
     return folder / "run.raw"

@@ -77,3 +77,15 @@ def test_mim_unknown_corner_fails():
     print("a passive corner the kit lacks")
     with pytest.raises(kit.KitError, match="unknown passive corner"):
         kit.mim_capacitance(4, 4, "hot")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small; time = 1e-3",
+                                  "tran simulation(s) aborted"])
+def test_trouble_finds_a_failed_run(line):
+    print(f"a log holding: {line}")
+    assert kit.trouble(f"Circuit: * deck\n{line}\nNote: done\n")
+
+
+def test_trouble_passes_a_clean_log():
+    print("a log with only notes and warnings")
+    assert kit.trouble("Circuit: * deck\nWarning: IKR too small - model effect disabled!\nNote: done\n") is None
