@@ -1,62 +1,182 @@
 """Numerical floor of the rate bench."""
 
 import argparse
+import concurrent.futures
+import csv
+import math
+import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import kit, waves
 
-TRAN = re.compile(r"(?m)^(tran\s+\S+\s+\S+)(\s+\S+\s+\S+)?\s*$")
 OWN_CELL = re.compile(r"(?m)^\.include\s+\S*build/views/\S+\s*$")
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+NULL_VOLTS = 1e-9
+MINUTES = 10
 
 
-def deck(bench, netlist, corner, limit):
-    """The bench as one deck at one corner, with its transient's time step held to limit."""
+class FloorError(Exception):
+    """A floor that can't be measured or judged."""
+
+
+def logical_lines(text):
+    """The netlist's lines with each continuation ('+') joined to the line it continues."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def transistors(text):
+    """Names of the MOS instances of a netlist, in netlist order."""
+    found = []
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and MOS.match(words[5]):
+            found.append(words[0])
+    if not found:
+        raise FloorError("the netlist has no nfet or pfet of the kit")
+    return found
+
+
+def null_netlist(text, device):
+    """The netlist with a 1 nV source in series with the gate of one transistor; nothing else changes."""
+    lines, done = logical_lines(text), False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == device:
+            gate = words[2]
+            words[2] = "null_gate"
+            lines[index] = " ".join(words) + f"\nVnull {gate} null_gate {NULL_VOLTS:g}"
+            done = True
+    if not done:
+        raise FloorError(f"the netlist has no instance {device}")
+    return "\n".join(lines)
+
+
+def deck(bench, netlist, corner):
+    """The bench as one deck at one corner, on the given netlist of the pixel."""
     text = Path(bench).read_text()
-    if len(TRAN.findall(text)) != 1:
-        raise RuntimeError(f"{bench}: expected one 'tran STEP STOP [START LIMIT]' line in the control block")
-    body = TRAN.sub(lambda match: f"{match[1]} 0 {limit}", text.split("\n", 1)[1])
-    body = OWN_CELL.sub("", body)
+    if len(re.findall(r"(?m)^\s*tran\s", text)) != 1:
+        raise FloorError(f"{bench}: expected one tran line in the control block")
+    if not OWN_CELL.search(text):
+        raise FloorError(f"{bench}: expected an .include of the pixel from build/views")
+    body = OWN_CELL.sub("", text.split("\n", 1)[1])
     body = re.sub(r"(?m)^\.end\s*$", "", body)
-    return f"* {Path(bench).stem} at {corner}, time step at most {limit}\n{kit.header(corner)}.include {Path(netlist).resolve()}\n{body}\n.end\n"
+    return f"* {Path(bench).stem} at {corner}\n{kit.header(corner)}.include {Path(netlist).resolve()}\n{body}\n.end\n"
 
 
-def run(bench, netlist, corner, limit, folder):
-    """Run the bench once, on one thread. Returns (figures, processor seconds)."""
+def run(bench, netlist_text, device, corner, folder):
+    """One null run in its own folder, on one thread. Returns (rate in Hz, processor seconds)."""
     folder = kit.run_folder(folder)
-    (folder / "run.sp").write_text(deck(bench, netlist, corner, limit))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    found = kit.trouble(done.stdout + done.stderr)
-    if done.returncode or found:
-        raise RuntimeError(f"ngspice failed in {folder}: {found or f'exit code {done.returncode}'}")
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return waves.rate(waves.load(folder / "rate.txt", waves.MEASURES["rate"][1])), seconds
+    netlist = folder / "cell.spice"
+    netlist.write_text(null_netlist(netlist_text, device))
+    (folder / "run.sp").write_text(deck(bench, netlist, corner))
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+    found = kit.trouble((folder / "run.log").read_text(errors="replace"))
+    if process.returncode or found:
+        raise FloorError(f"ngspice failed in {folder}: {found or f'exit code {process.returncode}'}")
+    try:
+        figures = waves.rate(waves.load(folder / "rate.txt", waves.MEASURES["rate"][1]))
+    except waves.WaveError as error:
+        raise FloorError(f"{folder}: {error}") from None
+    if not figures["rate_hz"]:
+        raise FloorError(f"{folder}: no rate, so the null run can't be compared")
+    return figures["rate_hz"], usage.ru_utime + usage.ru_stime
+
+
+def spread(rates):
+    """sigma/mean of the rates, in percent."""
+    if len(rates) < 2:
+        raise FloorError("a spread needs two runs or more")
+    rates = np.asarray(rates, dtype=float)
+    return float(rates.std(ddof=1) / rates.mean() * 100)
+
+
+def smallest_fpn(values):
+    """The smallest sigma/mean of the fpn_4pa row, in percent, from sign-off's values.csv."""
+    try:
+        with open(values, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise FloorError(f"{values}: can't read sign-off's figures ({error.strerror})") from None
+    found = []
+    for row in rows:
+        if row.get("row") != "fpn_4pa":
+            continue
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise FloorError(f"{values}: fpn_4pa at {row.get('where')}: not a number: {row.get('value')!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise FloorError(f"{values}: fpn_4pa at {row.get('where')}: {value:g} is no sigma/mean")
+        found.append(value * 100)
+    if not found:
+        raise FloorError(f"{values}: no fpn_4pa row")
+    return min(found)
+
+
+def judge(floor, smallest):
+    """Error text when the floor is not below a tenth of the smallest measured sigma/mean, else None."""
+    if floor < smallest / 10:
+        return None
+    return f"the floor of {floor:.4f} % is not below a tenth of the smallest measured sigma/mean, {smallest:.4f} %"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m arkmatch.floor", description="rate bench at two time-step limits")
+    parser = argparse.ArgumentParser(prog="python3 -m arkmatch.floor", description="spread of the rate over null runs")
     parser.add_argument("--bench", default="benches/rate.spice")
     parser.add_argument("--netlist", default="build/extracted/pixel.spice")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--limits", nargs=2, default=["100u", "25u"], metavar="STEP")
+    parser.add_argument("--runs", type=int, default=16, help="null runs, each with its source on another gate")
+    parser.add_argument("--against", help="sign-off's spec/values.csv, whose fpn_4pa rows the floor must stay a tenth under")
+    parser.add_argument("--jobs", type=int, help="parallel runs (default: all cores)")
     parser.add_argument("--out", default="build/floor")
     args = parser.parse_args(argv)
-    rates = []
-    for limit in args.limits:
-        figures, seconds = run(args.bench, args.netlist, args.corner, limit, Path(args.out) / limit)
-        if not figures["rate_hz"]:
-            print(f"Error: floor: no rate at a time step of {limit}")
-            return 1
-        rates.append(figures["rate_hz"])
-        print(f"step_{limit}_rate_hz = {figures['rate_hz']:.9g}")
-        print(f"step_{limit}_seconds = {seconds:.3f}")
-    print(f"floor_pct = {abs(rates[0] - rates[1]) / rates[0] * 100:.6f}")
+    try:
+        text = Path(args.netlist).read_text()
+    except OSError as error:
+        print(f"Error: floor: {args.netlist}: {error.strerror}")
+        return 1
+    try:
+        devices = transistors(text)
+        if not 2 <= args.runs <= len(devices):
+            raise FloorError(f"--runs must lie between 2 and the {len(devices)} transistors of the netlist")
+        chosen = devices[: args.runs]
+        print(f"floor: {len(chosen)} null runs of {args.bench} at {args.corner}, {NULL_VOLTS:g} V on one gate each")
+        with concurrent.futures.ThreadPoolExecutor(args.jobs or os.cpu_count()) as pool:
+            futures = {device: pool.submit(run, args.bench, text, device, args.corner, Path(args.out) / device) for device in chosen}
+            results = {device: future.result() for device, future in futures.items()}
+        for device, (rate, seconds) in results.items():
+            print(f"floor: {device:8s} {rate:.9g} Hz in {seconds:.2f} s")
+        rates = [rate for rate, _ in results.values()]
+        floor = spread(rates)
+        print(f"mean_rate_hz = {np.mean(rates):.9g}")
+        print(f"floor_pct = {floor:.6f}")
+        print(f"seconds_per_run = {np.mean([seconds for _, seconds in results.values()]):.3f}")
+        if args.against:
+            smallest = smallest_fpn(args.against)
+            print(f"smallest_fpn_pct = {smallest:.6f}")
+            if message := judge(floor, smallest):
+                raise FloorError(message)
+    except (FloorError, kit.KitError) as error:
+        print(f"Error: floor: {error}")
+        return 1
     return 0
 
 

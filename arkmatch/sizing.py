@@ -6,10 +6,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-# Drawn limits of the kit's generators, in um. The upper bound is the pixel's own 25 um floorplan.
+# Drawn limits of the kit's generators, in um. A width's upper bound is the pixel's own 25 um floorplan, and a
+# transistor's length ends at 20 um, where the kit's model bins end.
 KINDS = {
-    "nfet_g5v0d10v5": {"w": (0.42, 25.0), "l": (0.5, 25.0)},
-    "pfet_g5v0d10v5": {"w": (0.42, 25.0), "l": (0.5, 25.0)},
+    "nfet_g5v0d10v5": {"w": (0.42, 25.0), "l": (0.5, 20.0)},
+    "pfet_g5v0d10v5": {"w": (0.42, 25.0), "l": (0.5, 20.0)},
     "cap_mim_m3_1": {"w": (2.0, 25.0), "l": (2.0, 25.0)},
     "diode_pw2nd_05v5": {"w": (0.45, 25.0), "l": (0.45, 25.0)},
 }

@@ -118,28 +118,44 @@ def rate(waves):
 
 
 def reset(waves):
-    """{vm_max_v, vm_min_v, swing_v} over the first whole cycle after the first reset.
+    """{vm_max_v, vm_min_v, vsw_v, swing_v, kick_v, vdelay_v} from the first reset to the second event after it.
 
-    The cycle runs from the first fall of VAP to the next, or to the end of the run. Vsw is VM where VAP has
-    dropped by 1 % of the supply at the start of that fall, before Cfb has moved VM by more than about 15 mV;
-    swing_v is the peak less Vsw.
+    The window starts where VAP first rises, at the end of the first reset, and runs to the second fall of VAP after
+    that, or to the end of the run. The bench ends its run once VM passes 50 mV outside either rail, so a pixel that
+    leaves the rails reads past them here. kick_v is Cfb's step (dVm), VM's fall while VAP falls at the first event,
+    scaled from 99 % to 1 % of VAP's swing to the whole of it. Vsw is VM where VAP starts to fall, and vdelay_v is
+    the swing above Vsw less the step.
     """
     level = supply(waves)
-    time, vm = waves["time"], waves["v(vm)"]
-    vap = logic_edges(waves, "v(xdut.vap)", level)
-    rises = [when for when, sense in vap if sense > 0]
-    falls = [when for when, sense in vap if sense < 0 and rises and when > rises[0]]
-    if not falls:
-        print("reset: no event after the first reset, so VM's range is taken over the whole run", file=sys.stderr)
+    time, vm, vap = waves["time"], waves["v(vm)"], waves["v(xdut.vap)"]
+    found = logic_edges(waves, "v(xdut.vap)", level)
+    rises = [when for when, sense in found if sense > 0]
+    if not rises:
+        print("reset: VAP never rose, so VM's range is taken over the whole run", file=sys.stderr)
         return {"vm_max_v": float(vm.max()), "vm_min_v": float(vm.min())}
+    falls = [when for when, sense in found if sense < 0 and when > rises[0]]
     stop = falls[1] if len(falls) > 1 else time[-1]
-    inside = (time >= falls[0]) & (time <= stop)
+    inside = (time >= rises[0]) & (time <= stop)
     figures = {"vm_max_v": float(vm[inside].max()), "vm_min_v": float(vm[inside].min())}
-    switched = [when for when in crossings(time, waves["v(xdut.vap)"], 0.99 * level, -1) if when <= falls[0]]
-    if not switched:
-        raise WaveError("VAP never left its high level before the first event, so Vsw is unknown")
-    figures["vsw_v"] = float(np.interp(switched[-1], time, vm))
+
+    # Start the first event where VAP has dropped by 1 % of the supply, which a run cut short at a rail still shows
+    before = [when for when in crossings(time, vap, 0.99 * level, -1) if when > rises[0]]
+    if not before:
+        print("reset: no event after the first reset, so Vsw is unknown", file=sys.stderr)
+        return figures
+    start = float(np.interp(before[0], time, vm))
+    after = [when for when in crossings(time, vap, 0.01 * level, -1) if when > before[0]]
+    if not after:
+        print("reset: the run ended before VAP had fallen, so the step on VM is unknown", file=sys.stderr)
+        figures["vsw_v"] = start
+        figures["swing_v"] = figures["vm_max_v"] - start
+        return figures
+
+    # Scale VM's fall between 99 % and 1 % of VAP's swing to the whole swing, and take Vsw where VAP started to fall
+    figures["kick_v"] = (start - float(np.interp(after[0], time, vm))) / 0.98
+    figures["vsw_v"] = start + 0.01 * figures["kick_v"]
     figures["swing_v"] = figures["vm_max_v"] - figures["vsw_v"]
+    figures["vdelay_v"] = figures["swing_v"] - figures["kick_v"]
     return figures
 
 

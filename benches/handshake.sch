@@ -19,6 +19,8 @@ N 0 -80 0 -120 {}
 N 0 80 0 100 {}
 N -120 0 -160 0 {}
 N -120 30 -160 30 {}
+N -120 50 -160 50 {}
+N 680 0 720 0 {}
 N 120 -20 160 -20 {}
 N 120 20 160 20 {}
 N 560 -100 560 -140 {}
@@ -41,6 +43,8 @@ C {lab_pin.sym} 0 -120 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 100 0 0 {name=l8 sig_type=std_logic lab=0}
 C {lab_pin.sym} -160 0 0 0 {name=l9 sig_type=std_logic lab=ack_y}
 C {lab_pin.sym} -160 30 0 0 {name=l10 sig_type=std_logic lab=ack_x}
+C {lab_pin.sym} -160 50 0 0 {name=l18 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 720 0 0 1 {name=l19 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 160 -20 0 1 {name=l11 sig_type=std_logic lab=req_y_n}
 C {lab_pin.sym} 160 20 0 1 {name=l12 sig_type=std_logic lab=req_x_n}
 C {code_shown.sym} -100 160 0 0 {name=pixel only_toplevel=false value=".include ../build/views/pixel.spice"}
@@ -51,7 +55,7 @@ C {lab_pin.sym} 400 -20 0 0 {name=l15 sig_type=std_logic lab=ack_y}
 C {lab_pin.sym} 400 20 0 0 {name=l16 sig_type=std_logic lab=req_x_n}
 C {lab_pin.sym} 400 60 0 0 {name=l17 sig_type=std_logic lab=ack_x}
 C {code_shown.sym} -760 260 0 0 {name=sim only_toplevel=false value=".ic v(vm)=0 v(xper.dy)=0 v(xper.dx)=0
-.option method=gear reltol=1e-5
+.option method=gear reltol=1e-5 abstol=1e-15 trtol=1
 .control
 set wr_singlescale
 set wr_vecnames

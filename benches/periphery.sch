@@ -9,6 +9,10 @@ T {Each request has a pull-up. A comparator, an RC delay and a second
 comparator turn it into the acknowledge.} -560 -550 0 0 0.3 0.3 {}
 T {Row} -560 -430 0 0 0.4 0.4 {}
 T {Column} -560 -110 0 0 0.4 0.4 {}
+T {Bias} -560 170 0 0 0.4 0.4 {}
+T {A diode of ten copies of the pixel's 0.42/16 um limiter, fed 10 nA,
+so that each limiter carries about 1 nA. It runs from the periphery's
+supply, so the pixel's supply current is its own.} -560 200 0 0 0.3 0.3 {}
 N -520 -460 -440 -460 {}
 N -520 -300 -440 -300 {}
 N -440 -300 -440 -310 {}
@@ -106,3 +110,25 @@ value=5p
 format="@name @pinlist @value"}
 C {lab_pin.sym} 540 40 0 0 {name=l17 sig_type=std_logic lab=0}
 C {opin.sym} 620 -40 0 0 {name=p5 lab=ACK_X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} -420 330 0 0 {name=MB
+W=0.42
+L=16
+nf=1
+mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+body=VDD
+}
+C {lab_pin.sym} -400 300 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -440 330 0 0 {name=l19 sig_type=std_logic lab=VB}
+C {lab_pin.sym} -400 360 0 1 {name=l20 sig_type=std_logic lab=VB}
+C {isource.sym} -300 360 0 0 {name=IB value=10n}
+C {lab_pin.sym} -300 330 0 0 {name=l21 sig_type=std_logic lab=VB}
+C {lab_pin.sym} -300 390 0 0 {name=l22 sig_type=std_logic lab=0}
+C {opin.sym} 620 330 0 0 {name=p6 lab=VB}

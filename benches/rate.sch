@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Spike rate} -760 -400 0 0 0.6 0.6 {}
-T {Figures: rate_hz, idd_na and first_reset_us with 4 pA} -760 -340 0 0 0.35 0.35 {}
+T {Figures: rate_hz, idd_na and first_reset_us with 4 pA; cvm loads VM} -760 -340 0 0 0.35 0.35 {}
 T {Supplies} -760 -240 0 0 0.4 0.4 {}
 T {Photocurrent} -400 -240 0 0 0.4 0.4 {}
 N -720 -130 -720 -160 {}
@@ -19,6 +19,8 @@ N 0 -80 0 -120 {}
 N 0 80 0 100 {}
 N -120 0 -160 0 {}
 N -120 30 -160 30 {}
+N -120 50 -160 50 {}
+N 680 0 720 0 {}
 N 120 -20 160 -20 {}
 N 120 20 160 20 {}
 N 560 -100 560 -140 {}
@@ -33,14 +35,19 @@ C {vsource.sym} -600 -100 0 0 {name=Vper value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -600 -160 0 0 {name=l3 sig_type=std_logic lab=vper}
 C {lab_pin.sym} -600 -50 0 0 {name=l4 sig_type=std_logic lab=0}
 C {isource.sym} -320 0 0 0 {name=Iph value="\{iph\}"}
+C {capa.sym} -440 0 0 0 {name=Cvm value="\{cvm\}"}
+C {lab_pin.sym} -440 -30 0 0 {name=l20 sig_type=std_logic lab=vm}
+C {lab_pin.sym} -440 30 0 0 {name=l21 sig_type=std_logic lab=0}
 C {lab_pin.sym} -320 -80 0 0 {name=l5 sig_type=std_logic lab=vm}
 C {lab_pin.sym} -320 50 0 0 {name=l6 sig_type=std_logic lab=0}
-C {code_shown.sym} -420 100 0 0 {name=param only_toplevel=false value=".param iph=4p"}
+C {code_shown.sym} -420 100 0 0 {name=param only_toplevel=false value=".param iph=4p cvm=0"}
 C {xschem/pixel.sym} 0 0 0 0 {name=Xdut}
 C {lab_pin.sym} 0 -120 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 100 0 0 {name=l8 sig_type=std_logic lab=0}
 C {lab_pin.sym} -160 0 0 0 {name=l9 sig_type=std_logic lab=ack_y}
 C {lab_pin.sym} -160 30 0 0 {name=l10 sig_type=std_logic lab=ack_x}
+C {lab_pin.sym} -160 50 0 0 {name=l18 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 720 0 0 1 {name=l19 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 160 -20 0 1 {name=l11 sig_type=std_logic lab=req_y_n}
 C {lab_pin.sym} 160 20 0 1 {name=l12 sig_type=std_logic lab=req_x_n}
 C {code_shown.sym} -100 160 0 0 {name=pixel only_toplevel=false value=".include ../build/views/pixel.spice"}
@@ -51,10 +58,26 @@ C {lab_pin.sym} 400 -20 0 0 {name=l15 sig_type=std_logic lab=ack_y}
 C {lab_pin.sym} 400 20 0 0 {name=l16 sig_type=std_logic lab=req_x_n}
 C {lab_pin.sym} 400 60 0 0 {name=l17 sig_type=std_logic lab=ack_x}
 C {code_shown.sym} -760 260 0 0 {name=sim only_toplevel=false value=".ic v(vm)=0 v(xper.dy)=0 v(xper.dx)=0
-.option method=gear reltol=1e-5
+.option method=gear reltol=1e-5 abstol=1e-15 trtol=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 220m 0 100u
+* End the run at the third rise of VAP, once two whole periods are in
+stop when v(xdut.vap) > 2.4
+tran 10n 220m 0 300u
+repeat 2
+  let last = length(time) - 1
+  if time[last] < 0.2199
+    delete all
+    stop when v(xdut.vap) < 0.6
+    resume
+  end
+  let last = length(time) - 1
+  if time[last] < 0.2199
+    delete all
+    stop when v(xdut.vap) > 2.4
+    resume
+  end
+end
 wrdata rate.txt v(vdd) v(xdut.vap) i(vdd)
 .endc"}

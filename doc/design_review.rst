@@ -1,12 +1,15 @@
 Design review findings
 ======================
 
-*Design review of the architecture* lists nine findings, R1 to R9. This table gives each one in the project's terms, with the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose block is not built yet names the open item that holds it.
+*Design review of the architecture* lists fourteen findings: R1 to R9 from its first round, and R10 to R14 from its second round, after the first stage was current-limited. A second review of the plan raised four more cases (C1 to C4 below), all of which held. These tables give each one in the project's terms, with the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose block is not built yet names the open item that holds it.
 
 Runs named below:
 
-* **Sign-off A** is ``signoff run signoff/pixel.toml`` (signoff 1.6c) as ``.ci/run`` ran it on a clean clone of commit 5e7dd61 with an empty HOME: the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, and the planted faults.
-* **Probe P** is an ngspice run of the reset bench on the schematic with Cm cut to a quarter, at tt, with the kit's photodiode replaced by a plain ngspice junction of the same saturation current and capacitance. It is not a sign-off run.
+* **Sign-off T**, **Sign-off R**, **Corners E**, **Load L**, **Probe S**, **Split X** and **Floor B** are described in ``doc/pixel.rst``: sign-off of the current-limited pixel as ``make test`` runs it, and of an earlier state of it, the extracted pixel at sf and fs, the rate with 10 fF on VM, the schematic probes made while sizing, the supply split by device, and the null-run floor.
+* **Probe Q** is the rate and reset benches at tt on the extracted pixel with Cm at a quarter (``tests/faults/cm_quarter.patch``), with the kit's photodiode replaced by a plain ngspice junction of the same saturation current and capacitance, and without the reset bench's rail stop. It is not a sign-off run. The same substitution on the nominal pixel read the same VM range to 0.1 mV and a rate 0.4 % higher (22.01 Hz against 21.92 Hz).
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -22,19 +25,19 @@ Runs named below:
      - A cut Cm escapes once the photodiode loads VM
      - high
      - With a large photodiode, a quarter of Cm keeps VM inside the rails and the rate inside its window, so no row fails.
-     - The photodiode is 4.2 x 4.2 um (17.6 um2), and Cm (5.5 x 5.5 um) was chosen after counting its capacitance. A quarter of Cm then drives VM to 3.52 V and -0.29 V (probe P). The faults cm_quarter_high and cm_quarter_low are planted; neither is caught, because ngspice stops with the kit's photodiode model as VM passes -0.1 V (see ``signoff/pending``).
-     - Sign-off A (faults), probe P
+     - The photodiode is 4.2 x 4.2 um (17.64 um2), and Cm was sized after counting its capacitance. With the current-limited first stage a quarter of Cm drives VM under VSS but not over VDD (R14). The reset bench stops 50 mV outside either rail, so cm_quarter_low fails vm_low with a figure. cm_quarter_high and cm_quarter stay listed in ``signoff/pending`` with their figures.
+     - Sign-off T (faults), Probe Q
    * - R2
      - Off-switch leakage into the readout's sense node moves the selected pixel's rate
      - high
      - Three deselected 2 um switches leak 0.36 pA into VM at ff, 9 % of 4 pA.
-     - Not built yet: the readout comes later (``unbuilt:cell:readout``, rows mux_leakage and rate_shift).
-     - Open
+     - Not built yet: the readout now puts a follower on each VM, so no switch touches VM (``unbuilt:cell:readout``, rows mux_leakage and rate_shift). Load L gives the rate's sensitivity to capacitance on VM, -0.33 to -0.53 % for 10 fF, for the rate-shift budget.
+     - Open; Load L
    * - R3
      - Prediction rows judge the wrong cell, read stale predictions and mix in mean error
      - high
      - One rate deck for three cells, predictions copied unchanged under a fault.
-     - Not built yet. The rate bench already has a post script, which the prediction rows will extend (``unbuilt:arkmatch:budget``).
+     - Not built yet (``unbuilt:arkmatch:budget``).
      - Open
    * - R4
      - A 60-sample sigma has about 9 % sampling error against the 25 % prediction window
@@ -46,19 +49,19 @@ Runs named below:
      - Photodiode dark current
      - medium
      - A large diode leaks 9 to 17 % of a 1 pA photocurrent at 27 C, and far more when hot.
-     - The diode is kept to 17.6 um2. With no photocurrent the rate bench sees fewer than two events in its 220 ms window, so rate_dark reads 0 at every corner, which means below about 9 Hz. The hot crossing has not been run (``unbuilt:study:crossings``).
-     - Sign-off A (rate_dark, stretch)
+     - The diode is kept to 17.64 um2. With no photocurrent the rate bench sees fewer than two events in its 220 ms window, so rate_dark reads 0 at every corner, which means below about 9 Hz. The hot crossing has not been run (``unbuilt:study:crossings``).
+     - Sign-off T (rate_dark, stretch)
    * - R6
      - Rate bench start point and the case with no events
      - medium
      - Starting VM just above the trip point delays the first event by up to 0.6 s, and a pixel with no events voids the run.
-     - The bench holds VM at 0 V and the acknowledges low for the operating point, so the first reset comes through the normal handshake at once. It times the first two falls of VAP after that reset and prints rate_hz = 0 with fewer than two. The first reset came at 1.43 to 1.47 us in all 180 mismatch runs. The vm_short fault cannot reach the rate row, because sign-off refuses to extract shorted ports; lvs catches the same patch.
-     - Sign-off A (first_reset_us, vm_short_lvs), ``tests/test_waves.py``
+     - The bench holds VM at 0 V and the acknowledges low for the operating point, so the first reset comes through the normal handshake at once. It times the first two falls of VAP after that reset and prints rate_hz = 0 with fewer than two. With the 3 nA reset source the first reset came at 55 to 125 us in all 180 mismatch runs. The vm_short fault cannot reach the rate row, because sign-off refuses to extract shorted ports; lvs catches the same patch.
+     - Sign-off T (first_reset_us, vm_short_lvs), ``tests/test_waves.py``
    * - R7
      - Charge sharing on the readout's sense node at a select
      - medium
      - Selecting a pixel whose VM differs by 3.2 V steps VM by about 0.18 V.
-     - Not built yet (``unbuilt:cell:readout``, ``unbuilt:bench:injection``).
+     - Not built yet (``unbuilt:cell:readout``, ``unbuilt:bench:injection``). The followers of C3 remove the sharing with VM.
      - Open
    * - R8
      - Charge injection of a 2 um readout switch
@@ -70,10 +73,87 @@ Runs named below:
      - Reset transistor sizes and the MiM corner spread
      - low
      - A weak MRST puts its own threshold into the reset charge; the MiM corners move a 48 fF capacitor by +15.9 % and -14.4 %, not by about 11 %.
-     - MLR is 0.42/8 um and sets the reset current; MRST is 3/0.5 um. The corner spread is read from the kit's parameter files and agrees with the hand values for 48 fF. The MRST sensitivity comes with the budget.
-     - ``tests/test_kit.py`` (MiM corners); MRST open
+     - The reset source MRB now sets the reset current, and MRST (0.42/1 um) and MLR (0.42/2 um) are switches in series with it. Probe S gave d ln f / dVth under 0.01 /V for both switches. The corner spread is read from the kit's parameter files and agrees with the hand values for 48 fF.
+     - ``tests/test_kit.py`` (MiM corners), Probe S
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 24 24 24
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R10
+     - A 1 nA first stage cannot follow MLR's reset, so Vdelay grows
+     - high
+     - MLR alone passes about 1.5 uA, so VM rises at about 6 V/us and Vdelay reaches about 0.4 V.
+     - MRB (4.2/8 um, gate VB) in series with MRST sets the reset current to about 3 nA, and MLR only cuts the reset off. Vdelay is 0.12 to 0.15 V at tt, ss, ff, sf and fs. The kit's pfet model gives nearly the same subthreshold current at any width, so a current of tens of nanoamperes would need a 1 to 2 um long MRB and a larger threshold spread. ML and MRB carry the rate's whole threshold sensitivity (Probe S), and sigma/mean is 0.71 to 0.82 % over 60 samples at all five corners.
+     - Sign-off T (reset bench ``vdelay_v``, fpn_4pa), Corners E, Probe S
+   * - R11
+     - The follower range no longer matches the membrane swing
+     - medium
+     - A pad_error row swept from 0.3 to 3.0 V passes a follower that hides the trough.
+     - Not built yet. The membrane swing of the signed-off pixel is 0.21 to 1.34 V over tt, ss, ff, sf and fs at 27 C, so the follower range starts from 0.11 to 1.44 V until the crossings widen it (``unbuilt:cell:readout``, ``unbuilt:study:crossings``).
+     - Open; Sign-off T and Corners E (the swing)
+   * - R12
+     - Follower input gates of tens of femtofarads, and an unpowered input that inverts
+     - medium
+     - An unpowered follower's input loads VM with its whole oxide, about 4.4 % of rate shift.
+     - Not built yet (``unbuilt:cell:readout``). Load L gives the pixel's sensitivity to capacitance on VM for the budget.
+     - Open; Load L
+   * - R13
+     - The limiter moves the crowbar current into the second inverter
+     - medium
+     - The limited output rises slowly, and the second inverter conducts microseconds at tens of microamperes.
+     - MFB1 and MFB2 pull N1 to VDD once VAP starts to fall and let go while ACK_X resets the pixel. That alone was not enough: in Probe S the architecture's sizing still drew 4.4 nA at tt and 5.2 nA at ff, 3.0 nA of it in MP2, because VAP only starts to fall once MN2 overcomes MP2's full current. MP2 is therefore long (0.42/4 um), which caps that crossover, and the layout keeps N1's coupling to VM and to VAP under 0.25 fF. The supply is 1.34 to 1.53 nA at every corner; Split X puts 1.035 nA of the 1.43 nA at tt in ML and 0.360 nA in MP2.
+     - Sign-off T (supply, stretch), Corners E, Probe S
+   * - R14
+     - cm_quarter_high can no longer fail vm_high
+     - low
+     - With dVm near 0.45 V, a quarter of Cm raises the peak to about 2.45 V only.
+     - cm_quarter_high stays in the configuration and in ``signoff/pending`` with its measured peak. cm_quarter_low is caught.
+     - Sign-off T (faults), Probe Q
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 24 24
+
+   * - #
+     - Case
+     - What held
+     - What the project does
+     - Covered by
+   * - C1
+     - No row or bench required PAD to follow the selected pixel
+     - The readout's rows only bounded disturbance, so a readout that never selects a channel, or selects the wrong one, or clips, would have met them all.
+     - The specification now holds pad_error (at most 20 mV over the follower range, every select code, 20 mismatch samples) and pad_settle (at most 20 us into 10 pF). Not built yet: both rows stand in ``signoff/pending`` until the readout and its follow and settle benches exist.
+     - Open (``pixel:spec:pad_error``, ``pixel:spec:pad_settle``, ``unbuilt:cell:readout``)
+   * - C2
+     - The operating range could be declared closed with most of it never simulated
+     - The planned crossings skipped 3.6 V, sf and fs, and ran only each block's shortest bench.
+     - The plan now runs every bench of both blocks at ss, ff, sf and fs, each at -40 and 85 C and at 3.0 and 3.6 V, before the corners count as closed. Not built yet. Corners E ran every pixel bench at sf and fs at 27 C and 3.3 V, where the trough is 0.21 V and the rates 22.4 and 21.5 Hz.
+     - Open (``unbuilt:study:crossings``); Corners E in part
+   * - C3
+     - Charge sharing with the sense node made the 5 mV injection row unreachable
+     - A gate that joins VM (about 145 fF) to a sense node of 6 fF at another voltage steps VM by about 0.12 V.
+     - The readout now gives each VM its own follower and multiplexes the followers' outputs, so no switch joins VM to a shared node. Not built yet.
+     - Open (``unbuilt:cell:readout``, ``unbuilt:bench:injection``)
+   * - C4
+     - The plain first inverter cannot reach the 5 nA supply row
+     - The first inverter drew 332 to 547 nA, nearly all of it while VM ramped through its threshold.
+     - The first stage is current-limited (R10, R13), with its bias port VB, the reset source and the feedback, before the budget and the sizings were built. The supply row is met at every corner.
+     - Sign-off T (supply, stretch), Corners E
 
 Rate against a hand calculation
 -------------------------------
 
-The charge removed per event is Ctot times the swing from the peak down to Vsw. On the extracted netlist Ctot is about 145 fF: Cm 63.8 fF, Cfb 45.1 fF, 15.5 fF of extracted wiring on VM (3.1 fF and 2.3 fF of it is the plates' own fringe), about 14 fF of photodiode between 1.4 V and 2.75 V, and about 7 fF of first-inverter gate. The reset bench at tt gives Vsw = 1.39 V and a peak of 2.75 V, so Q is about 198 fC and the rate at 4 pA is about 20.2 Hz. Sign-off A measured 20.3 Hz at tt.
+``doc/pixel.rst`` adds up Ctot from its parts and checks the rate, dVm, the supply current, the fill factor and the load sensitivity against the benches.

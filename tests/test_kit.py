@@ -1,10 +1,10 @@
-"""Kit model includes and the rate bench's floor deck."""
+"""Kit model includes."""
 
 from pathlib import Path
 
 import pytest
 
-from arkmatch import floor, kit
+from arkmatch import kit
 
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "pixel.limits.toml"
@@ -45,23 +45,6 @@ def test_missing_limits_fails(tmp_path):
     print("a missing limits file")
     with pytest.raises(kit.KitError, match="can't read the corner table"):
         kit.corners(tmp_path / "none.toml")
-
-
-def test_floor_deck_limits_time_step(tmp_path):
-    print("the floor deck holds the transient to the given step")
-    bench = tmp_path / "rate.spice"
-    bench.write_text("* rate\nXdut a b pixel\n.include ../build/views/pixel.spice\n.control\ntran 10n 250m 0 100u\nwrdata rate.txt v(a)\n.endc\n.end\n")
-    text = floor.deck(bench, tmp_path / "pixel.spice", "tt", "25u")
-    assert "tran 10n 250m 0 25u" in text and "100u" not in text and text.count(".end\n") == 1
-    assert "build/views" not in text and f".include {(tmp_path / 'pixel.spice').resolve()}" in text
-
-
-def test_floor_deck_needs_one_transient(tmp_path):
-    print("a bench without a transient")
-    bench = tmp_path / "rate.spice"
-    bench.write_text("* rate\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(RuntimeError, match="expected one 'tran STEP STOP"):
-        floor.deck(bench, tmp_path / "pixel.spice", "tt", "25u")
 
 
 def test_mim_corner_spread_against_hand_values():

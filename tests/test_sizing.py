@@ -47,7 +47,7 @@ def test_garbled_file_fails(tmp_path):
 @pytest.mark.parametrize("old, new, field", [
     ("w = 0.42", "w = 0.419", "device.mn1.w"),
     ("l = 4.0", "l = 0.499", "device.mn1.l"),
-    ("l = 4.0", "l = 25.001", "device.mn1.l"),
+    ("l = 4.0", "l = 20.001", "device.mn1.l"),
     ("w = 5.0", "w = 1.999", "device.cm.w"),
     ("w = 4.0", "w = 0.449", "device.d1.w"),
 ])
@@ -57,7 +57,7 @@ def test_size_just_past_limit_fails(tmp_path, old, new, field):
         sizing.read(variant(tmp_path, old, new))
 
 
-@pytest.mark.parametrize("old, new", [("w = 0.42", "w = 0.42"), ("l = 4.0", "l = 0.5"), ("l = 4.0", "l = 25.0")])
+@pytest.mark.parametrize("old, new", [("w = 0.42", "w = 0.42"), ("l = 4.0", "l = 0.5"), ("l = 4.0", "l = 20.0")])
 def test_size_at_limit_reads(tmp_path, old, new):
     print(f"{new} at its limit")
     sizing.read(variant(tmp_path, old, new))

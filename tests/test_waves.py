@@ -63,33 +63,82 @@ def test_edges_ignore_noise_inside_band():
     assert [sense for _, sense in found] == [+1, -1]
 
 
-def reset_file(tmp_path, low, high):
-    """One cycle: VM kicked down to low at the first fall, reset up to high, then the next fall."""
-    time = np.array([0, 1e-7, 0.01, 0.04, 0.04 + 1e-9, 0.04 + 2e-6, 0.04 + 3e-6, 0.09, 0.09 + 1e-9, 0.1])
-    vm = np.array([0, 3.0, 2.5, 1.4, low, 1.4, high, 1.4, low, 1.0])
-    vap = np.array([0, VDD, VDD, VDD, 0, 0, VDD, VDD, 0, 0])
-    return write(tmp_path / "reset.txt", {"time": time, "v(vdd)": np.full_like(time, VDD), "v(xdut.vap)": vap, "v(vm)": vm})
+RESET = ["v(vdd)", "v(xdut.vap)", "v(vm)"]
 
 
-@pytest.mark.parametrize("low, high", [(0.3, 2.7), (0.2, 2.9)])
-def test_reset_range_picks_extremes(tmp_path, low, high):
-    print(f"VM range with low {low} V and high {high} V")
-    figures = waves.reset(waves.load(reset_file(tmp_path, low, high), ["v(vdd)", "v(xdut.vap)", "v(vm)"]))
-    assert figures["vm_max_v"] == pytest.approx(high)
-    assert figures["vm_min_v"] == pytest.approx(low)
-    assert figures["vsw_v"] == pytest.approx(1.4, abs=0.02)
+def cycles_file(tmp_path, vsw=0.7, kick=0.45, delay=0.1, second_delay=None, stop=None, name="reset.txt"):
+    """A reset from 0 V, then two events; VAP's edges take 100 ns and Cfb moves VM by kick during each.
+
+    The reset after the first event overshoots Vsw by second_delay (default delay). A run cut at stop seconds ends there,
+    as the bench's rail stop ends it.
+    """
+    second_delay = delay if second_delay is None else second_delay
+    edge = 1e-7
+    points = [(0.0, 0.0, 0.0), (10e-6, vsw + delay, 0.0), (10e-6 + edge, vsw + delay + kick, VDD)]
+    for start, overshoot in ((0.04, second_delay), (0.08, delay)):
+        points += [(start, vsw, VDD), (start + edge, vsw - kick, 0.0), (start + 20e-6, vsw + overshoot, 0.0),
+                   (start + 20e-6 + edge, vsw + overshoot + kick, VDD)]
+    points.append((0.1, vsw + delay + kick - 0.2, VDD))
+    coarse = np.array(points)
+    time = np.unique(np.concatenate([coarse[:, 0], np.linspace(0, 0.1, 1001),
+                                     *[np.linspace(when, when + edge, 11) for when in coarse[:, 0]]]))
+    vm = np.interp(time, coarse[:, 0], coarse[:, 1])
+    vap = np.interp(time, coarse[:, 0], coarse[:, 2])
+    if stop is not None:
+        keep = time <= stop
+        time, vm, vap = time[keep], vm[keep], vap[keep]
+    return write(tmp_path / name, {"time": time, "v(vdd)": np.full_like(time, VDD), "v(xdut.vap)": vap, "v(vm)": vm})
 
 
-def test_reset_range_in_both_orders(tmp_path):
-    print("a peak before the trough and after it give the same range")
-    time = np.array([0, 1e-7, 0.04, 0.04 + 1e-9, 0.05, 0.06, 0.07, 0.08])
-    vap = np.array([0, VDD, VDD, 0, 0, 0, 0, 0])
-    first = waves.reset(waves.load(write(tmp_path / "a.txt", {"time": time, "v(vdd)": np.full_like(time, VDD), "v(xdut.vap)": vap,
-                                                             "v(vm)": np.array([0, 3, 1.4, 0.3, 2.8, 1.0, 0.5, 1.0])}), ["v(vdd)", "v(xdut.vap)", "v(vm)"]))
-    second = waves.reset(waves.load(write(tmp_path / "b.txt", {"time": time, "v(vdd)": np.full_like(time, VDD), "v(xdut.vap)": vap,
-                                                              "v(vm)": np.array([0, 3, 1.4, 0.3, 1.0, 0.5, 2.8, 1.0])}), ["v(vdd)", "v(xdut.vap)", "v(vm)"]))
-    assert first["vm_max_v"] == second["vm_max_v"] == pytest.approx(2.8)
-    assert first["vm_min_v"] == second["vm_min_v"] == pytest.approx(0.3)
+def test_reset_figures_of_one_cycle(tmp_path):
+    print("Vsw 0.7 V, Cfb step 0.45 V, overshoot 0.1 V")
+    figures = waves.reset(waves.load(cycles_file(tmp_path), RESET))
+    assert figures["vm_max_v"] == pytest.approx(1.25, abs=1e-3)
+    assert figures["vm_min_v"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["vsw_v"] == pytest.approx(0.7, abs=0.01)
+    assert figures["kick_v"] == pytest.approx(0.45, abs=0.01)
+    assert figures["vdelay_v"] == pytest.approx(0.1, abs=0.01)
+    assert figures["swing_v"] == pytest.approx(0.55, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
+def test_reset_takes_the_higher_peak_in_both_orders(tmp_path, first, second):
+    print(f"overshoot {first} V after the first reset and {second} V after the next")
+    figures = waves.reset(waves.load(cycles_file(tmp_path, delay=first, second_delay=second), RESET))
+    assert figures["vm_max_v"] == pytest.approx(0.7 + 0.45 + max(first, second), abs=1e-3)
+
+
+def test_reset_starts_at_the_first_reset(tmp_path):
+    print("VM's 0 V start before the first reset is outside the window")
+    figures = waves.reset(waves.load(cycles_file(tmp_path, vsw=0.9, kick=0.3), RESET))
+    assert figures["vm_min_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_reset_run_ended_at_the_low_stop(tmp_path):
+    print("a step that drives VM under the rail, and a run that the bench's stop ended at -0.05 V")
+    path = cycles_file(tmp_path, vsw=0.5, kick=1.1, stop=0.04 + 0.0501e-6)
+    figures = waves.reset(waves.load(path, RESET))
+    assert figures["vm_min_v"] == pytest.approx(-0.05, abs=0.01)
+    assert figures["vm_max_v"] == pytest.approx(1.7, abs=1e-3)
+    assert figures["vsw_v"] == pytest.approx(0.5, abs=0.02)
+    assert "kick_v" not in figures and "vdelay_v" not in figures
+
+
+def test_reset_run_ended_at_the_high_stop(tmp_path):
+    print("a peak past VDD, where the bench's stop ended the run at VDD + 0.05 V")
+    path = cycles_file(tmp_path, vsw=2.0, kick=1.0, delay=0.35, stop=10e-6 + 0.1001e-6)
+    figures = waves.reset(waves.load(path, RESET))
+    assert figures["vm_max_v"] == pytest.approx(VDD + 0.05, abs=0.01)
+    assert "vsw_v" not in figures
+
+
+def test_reset_without_any_reset_uses_the_whole_run(tmp_path):
+    print("VAP that never rises")
+    time = np.linspace(0, 0.1, 11)
+    path = write(tmp_path / "reset.txt", {"time": time, "v(vdd)": np.full_like(time, VDD), "v(xdut.vap)": np.zeros_like(time),
+                                          "v(vm)": np.linspace(0.0, -0.04, 11)})
+    figures = waves.reset(waves.load(path, RESET))
+    assert figures == {"vm_max_v": 0.0, "vm_min_v": pytest.approx(-0.04)}
 
 
 def handshake_file(tmp_path, cycles, delay_x=0.0):

@@ -115,7 +115,6 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 body=VDD
 }
-C {devices/lab_pin.sym} -280 -250 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -340 -200 0 0 {name=l5 sig_type=std_logic lab=RST_N}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} -300 -100 0 0 {name=MLR
 W=SZ_MLR_W
@@ -149,7 +148,6 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 body=VDD
 }
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 0 70 0 0 {name=MN1
 W=SZ_MN1_W
 L=SZ_MN1_L
@@ -355,3 +353,77 @@ body=VSS
 C {devices/lab_pin.sym} 1580 90 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 40 0 0 {name=l32 sig_type=std_logic lab=REQ}
 C {devices/lab_pin.sym} 1580 -10 0 1 {name=l33 sig_type=std_logic lab=Y}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} -300 -280 0 0 {name=MRB
+W=SZ_MRB_W
+L=SZ_MRB_L
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+body=VDD
+}
+C {devices/lab_pin.sym} -280 -310 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -320 -280 0 0 {name=l41 sig_type=std_logic lab=VB}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 0 -150 0 0 {name=ML
+W=SZ_ML_W
+L=SZ_ML_L
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+body=VDD
+}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l43 sig_type=std_logic lab=VB}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 620 -300 0 0 {name=MFB1
+W=SZ_MFB1_W
+L=SZ_MFB1_L
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+body=VDD
+}
+C {devices/lab_pin.sym} 640 -330 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 -300 0 0 {name=l45 sig_type=std_logic lab=VAP}
+C {devices/lab_pin.sym} 640 -270 0 1 {name=l46 sig_type=std_logic lab=FB}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 620 -200 0 0 {name=MFB2
+W=SZ_MFB2_W
+L=SZ_MFB2_L
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+body=VDD
+}
+C {devices/lab_pin.sym} 640 -230 0 1 {name=l47 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 600 -200 0 0 {name=l48 sig_type=std_logic lab=ACK_X}
+C {devices/lab_pin.sym} 640 -170 0 1 {name=l49 sig_type=std_logic lab=N1}
+C {devices/ipin.sym} -500 -500 0 0 {name=p8 lab=VB}
+T {Positive feedback} 560 -400 0 0 0.4 0.4 {}
+C {devices/lab_pin.sym} -280 -250 0 1 {name=l50 sig_type=std_logic lab=RB}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l51 sig_type=std_logic lab=LIM}

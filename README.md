@@ -4,7 +4,15 @@ arkmatch sizes the matching-critical devices of a relative-reset integrate-and-f
 
 ## The pixel
 
-The photocurrent discharges the membrane node VM. When VM falls through the switching threshold Vsw of the long-channel first inverter, the second inverter pulls VAP low, and the feedback capacitor Cfb kicks VM down by VDD * Cfb / Ctot. The falling VAP asserts the row request REQ_Y_N. The row acknowledge ACK_Y lets the pixel assert the column request REQ_X_N, and once both acknowledges are high the reset NAND pulls RST_N low. MRST then charges VM through the relative-reset switch MLR, whose gate is VAP, until VM climbs back through Vsw. VAP rises, MLR turns off, and Cfb kicks VM up again, so each integration starts a fixed step above Vsw wherever Vsw lies. The charge per event is Cfb * VDD + Ctot * Vdelay, and the spike rate is Iph divided by that charge. The design follows *Noise Reduction in Retinomorphic Photo Circuits*, sections 3.3.3 and 3.5.
+The photocurrent discharges the membrane node VM. When VM falls through the switching threshold Vsw of the first stage, the second inverter pulls VAP low, and the feedback capacitor Cfb kicks VM down by dVm = VDD * Cfb / Ctot. The falling VAP asserts the row request REQ_Y_N. The row acknowledge ACK_Y lets the pixel assert the column request REQ_X_N, and once both acknowledges are high the reset NAND pulls RST_N low. The reset source MRB then charges VM through MRST and the relative-reset switch MLR, whose gate is VAP, until VM climbs back through Vsw. VAP rises, MLR turns off, and Cfb kicks VM up again, so each integration starts a fixed step above Vsw wherever Vsw lies. The charge per event is Cfb * VDD + Ctot * Vdelay, where Vdelay is the reset's overshoot past Vsw, and the spike rate is Iph divided by that charge. The design follows *Noise Reduction in Retinomorphic Photo Circuits*, sections 3.3.3 and 3.5.
+
+The first stage is current-limited, so that the pixel draws 1.3 to 1.5 nA instead of the 332 to 547 nA of a plain inverter whose transistors both conduct while VM ramps slowly through Vsw:
+
+- The limiter ML, in series with MP1, carries about 1 nA from the bias VB, so Vsw sits where the long MN1 carries that current, 0.67 to 0.74 V.
+- MRB, from the same VB, sets the reset current to about 3 nA, slow enough for the limited stage to follow, so Vdelay stays near 0.14 V. MLR only cuts the reset off.
+- MFB1 and MFB2 pull the first stage's output to VDD once VAP starts to fall, and let go while ACK_X resets the pixel. MP2 is long, which caps the second inverter's crossover current while its input rises slowly.
+
+[doc/pixel.rst](doc/pixel.rst) gives the sizing, the measured figures and the hand checks.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -15,10 +23,11 @@ The photocurrent discharges the membrane node VM. When VM falls through the swit
 | ACK_Y | input | row acknowledge |
 | REQ_X_N | open-drain output | column request, active low, asserted only while ACK_Y is high |
 | ACK_X | input | column acknowledge, which resets the pixel while ACK_Y is high |
+| VB | analog input | bias of the limiter and the reset source, shared by every pixel of an array |
 
-The requests are open-drain pull-downs. Their pull-ups and the acknowledge delays belong to the row and column periphery, which the benches model.
+The requests are open-drain pull-downs. Their pull-ups, the acknowledge delays and the bias belong to the row and column periphery, which the benches model. The bias is a diode of ten pfets of the limiter's size (0.42/16 um) fed with 10 nA from the periphery's supply, so that each limiter carries about 1 nA and the pixel's supply current is its own.
 
-Every device size comes from `sizings/pixel.toml`. The schematic carries tokens such as `SZ_MN1_W` in place of sizes, and `python -m arkmatch views` fills them in for the netlist and writes the same sizes as a Tcl array for the layout generator. A missing or garbled sizing file stops the build with the file and the field named.
+Every device size comes from `sizings/pixel.toml`. The schematic `xschem/pixel.sch` carries tokens such as `SZ_MN1_W` in place of sizes, and `python -m arkmatch views` fills them in for the netlist and writes the same sizes as a Tcl array for the layout generator `layout/pixel.tcl`. A missing or garbled sizing file stops the build with the file and the field named.
 
 ## Set-up
 
@@ -26,12 +35,12 @@ Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the views (netlists of the schematic and benches, the layout and its extracted netlist) and fits the mismatch coefficients |
-| `make test` | does the same, runs the unit tests, runs `signoff run signoff/pixel.toml` and prints `signoff/pending` |
+| `make` | installs the Python packages into `.venv`, then builds the views (netlists of the schematic and benches, the layout and its extracted netlist) and fits the mismatch coefficients |
+| `make test` | does the same, runs the unit tests, runs `signoff run signoff/pixel.toml`, measures the rate bench's numerical floor and prints `signoff/pending` |
 
-Two more targets are run by hand. `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` runs the rate bench on the extracted pixel at two time-step limits.
+Two more targets are run outside CI. `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` measures the numerical floor on its own.
 
-`.ci/run` installs what these need into a virtual environment (Python 3.11 with numpy, scipy, pandas, spicelib and pytest) and calls `make test`. It runs with an empty HOME, since xschem is given a folder of its own under `build/`.
+`make` needs Python 3.11 as `python3.11` (or `make BASE_PYTHON=...`) and creates `.venv` with numpy, scipy, pandas, spicelib and pytest. `.ci/run` finds Python 3.11, installs the system packages it needs and calls `make test`. Both run with an empty HOME, since xschem is given a folder of its own under `build/`.
 
 The project needs these tools on PATH, with the SKY130 kit in `$PDK_ROOT/sky130A`:
 
@@ -54,8 +63,12 @@ The benches are `benches/rate`, `benches/reset` and `benches/handshake`. Each de
 | Bench | Figures |
 |---|---|
 | rate | `rate_hz` (period between the first two falls of VAP after the first reset; 0 when fewer than two arrive in 220 ms), `idd_na`, `first_reset_us` |
-| reset | `vm_max_v`, `vm_min_v`, `vsw_v`, `swing_v` over the first whole cycle |
+| reset | `vm_max_v`, `vm_min_v` from the end of the first reset to the second event after it; `vsw_v`, `swing_v` (peak less Vsw), `kick_v` (dVm) and `vdelay_v` (swing less dVm) |
 | handshake | `cycles_ok` (cycles whose edges came in four-phase order), `cycles` |
+
+The rate bench ends its run at the third rise of VAP, once two whole periods are in, and otherwise at 220 ms. Its parameter `cvm` (0 by default) puts a capacitor on VM, so `signoff sim signoff/pixel.toml rate --at cvm=10f` gives the rate's sensitivity to a load. The reset bench ends its run with an ngspice `stop when` breakpoint once VM passes 50 mV outside either rail, because the kit's photodiode model stops ngspice ('Timestep too small') near -0.1 V. A pixel that leaves the rails then reads past them and fails vm_high or vm_low with a figure instead of a crash.
+
+The benches run ngspice's gear integration at reltol = 1e-5, abstol = 1e-15 and trtol = 1. The default abstol of 1 pA is a quarter of the photocurrent, and with it the limited first stage's period wanders from run to run. The numerical floor is the spread of the rate over 16 null runs of the extracted pixel at tt, whose netlists differ only by a 1 nV source in series with one gate, a different gate in each. `make test` holds it below a tenth of the smallest sigma/mean that sign-off measured, and [doc/pixel.rst](doc/pixel.rst) gives the figures.
 
 ## Mismatch coefficients
 
@@ -65,24 +78,29 @@ The benches are `benches/rate`, `benches/reset` and `benches/handshake`. Each de
 
 with W and L the drawn sizes in um. Each coefficient comes with a 95 % interval from the chi-square law of the pooled pair differences, a residual for every geometry, and the single-device figure from each copy's spread about its geometry's mean. The kit draws only the threshold and the capacitance at random, so A_beta is reported as it comes out of the model and does not describe silicon.
 
-The coefficients are written to `mismatch/pelgrom.toml`, which is generated and committed. Sign-off's `[[rebuilt]]` compares it with the file that `make fit` writes in every run, and a test holds each A_Vt and A_C within 15 % of the value that the kit's model files give for the same convention. Decks write the kit's corner sections as direct includes (`arkmatch/kit.py`), because ngspice spends about 9 s reading the kit through `.lib`.
-
-The benches run ngspice's gear integration at reltol = 1e-5 with the time step held to 100 us. `make floor` runs the rate bench on the extracted pixel at tt with that limit and with 25 us: on commit 5e7dd61 the two rates differed by 0.0009 %, against a smallest measured sigma/mean of 0.19 %, and the run took 1.6 to 1.7 s of one thread (three runs). With reltol = 1e-4, the rate of one ff mismatch sample moved by up to 0.07 % across eight step settings, which is why the benches use 1e-5.
+The coefficients are written to `mismatch/pelgrom.toml`, which is generated and committed. Sign-off's `[[rebuilt]]` compares it with the file that `make fit` writes in every run, and a test holds each A_Vt and A_C within 15 % of the value that the kit's model files give for the same convention. Decks write the kit's corner sections as direct includes (`arkmatch/kit.py`), because ngspice spends about 9 s reading the kit through `.lib`. [doc/mismatch.rst](doc/mismatch.rst) gives the coefficients.
 
 ## Layout
 
-`layout/pixel.tcl` draws the pixel in Magic with the kit's device generators, from the same sizes as the netlist, and writes `build/gds/pixel.gds`. No GDS is committed.
+`layout/pixel.tcl` draws the pixel in Magic with the kit's transistor and MiM generators, from the same sizes as the netlist, and writes `build/gds/pixel.gds`. No GDS is committed. The photodiode is drawn by the generator itself, with one contact row along the edge that faces MLR and no local interconnect, contact or metal over the rest of the junction, and a closed ring of substrate tap tied to VSS surrounds it and MLR, the two diffusions of VM. The capacitors sit over the transistors and clear of the photodiode.
+
+| Figure | Value |
+|---|---|
+| bounding box | 24.26 x 19.45 um, 471.9 um2 |
+| photodiode junction | 4.2 x 4.2 um, 17.64 um2, extracted as `diode_pw2nd_05v5` with its area and perimeter |
+| open junction area | 16.92 um2 (0.72 um2 lies under the contact row) |
+| fill factor | 3.59 % (open junction area over the bounding box) |
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `arkmatch/` | the Python package: sizing files, bench measures, kit includes, unit-device Monte Carlo and Pelgrom fits |
+| `arkmatch/` | the Python package: sizing files, bench measures, the numerical floor, kit includes, unit-device Monte Carlo and Pelgrom fits |
 | `mismatch/` | the fitted mismatch coefficients, generated by `make fit` |
 | `xschem/` | schematic and symbol of the pixel |
-| `benches/` | testbench schematics and the ngspice decks that sign-off runs |
+| `benches/` | testbench schematics, the periphery with its bias, and the ngspice decks that sign-off runs |
 | `sizings/` | the sizing of each pixel cell |
 | `layout/` | Magic Tcl generators |
 | `signoff/` | `pixel.toml`, the locked `pixel.limits.toml` and `pending` |
-| `doc/` | design review table and the mismatch coefficients with their runs |
+| `doc/` | the pixel's design and figures, the mismatch coefficients, and the design review table |
 | `tests/` | pytest tests, `cases/`, `fixtures/` and `faults/` (planted patches) |
