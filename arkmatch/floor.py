@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -74,6 +75,21 @@ def deck(bench, netlist, corner):
     return f"* {Path(bench).stem} at {corner}\n{kit.header(corner)}.include {Path(netlist).resolve()}\n{body}\n.end\n"
 
 
+def wait(process, seconds):
+    """(exit status, resource usage) of a child process; a run that outlasts seconds fails.
+
+    os.wait4 gives the processor time of this child alone, which getrusage can't while other runs share the process.
+    """
+    deadline = time.monotonic() + seconds
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            return status, usage
+        if time.monotonic() > deadline:
+            raise FloorError(f"ngspice ran past {seconds / 60:g} minutes")
+        time.sleep(0.05)
+
+
 def run(bench, netlist_text, device, corner, folder):
     """One null run in its own folder, on one thread. Returns (rate in Hz, processor seconds)."""
     folder = kit.run_folder(folder)
@@ -83,7 +99,7 @@ def run(bench, netlist_text, device, corner, folder):
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         try:
-            _, status, usage = os.wait4(process.pid, 0)
+            status, usage = wait(process, MINUTES * 60)
         except BaseException:
             process.kill()
             raise

@@ -1,5 +1,7 @@
 """Null-run floor of the rate bench."""
 
+import subprocess
+
 import pytest
 
 from arkmatch import floor
@@ -128,3 +130,14 @@ def test_command_fails_on_a_failed_run(tmp_path, capsys):
                      "tran 10n 1u\nwrdata rate.txt v(vdd) v(xdut.vap) i(vdd)\n.endc\n.end\n")
     assert floor.main(["--bench", str(bench), "--netlist", str(netlist), "--runs", "2", "--out", str(tmp_path / "runs")]) == 1
     assert "Error: floor: ngspice failed" in capsys.readouterr().out
+
+
+def test_wait_fails_past_its_time(tmp_path):
+    print("a child that outlasts its time")
+    process = subprocess.Popen(["sleep", "5"])
+    with pytest.raises(floor.FloorError, match="ran past"):
+        try:
+            floor.wait(process, 0.2)
+        finally:
+            process.kill()
+            process.wait()

@@ -38,7 +38,7 @@ Two commands do everything:
 | `make` | installs the Python packages into `.venv`, then builds the views (netlists of the schematic and benches, the layout and its extracted netlist) and fits the mismatch coefficients |
 | `make test` | does the same, runs the unit tests, runs `signoff run signoff/pixel.toml`, measures the rate bench's numerical floor and prints `signoff/pending` |
 
-Two more targets are run outside CI. `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` measures the numerical floor on its own.
+Two more targets are run outside CI. `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` measures the numerical floor on its own, against the figures of the last `make test`.
 
 `make` needs Python 3.11 as `python3.11` (or `make BASE_PYTHON=...`) and creates `.venv` with numpy, scipy, pandas, spicelib and pytest. `.ci/run` finds Python 3.11, installs the system packages it needs and calls `make test`. Both run with an empty HOME, since xschem is given a folder of its own under `build/`.
 
