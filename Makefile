@@ -19,10 +19,14 @@ NOT_PIXEL := --tcl 'set xschem_libs {{/xschem/pixel\.sym$$}}'
 BENCHES := rate reset handshake
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all venv views layout fit mc-fit test floor clean
+# The corners of signoff/pixel.limits.toml
+CORNERS := tt ss ff
+PREDICTIONS := $(CORNERS:%=build/predict/pixel/%.toml)
+
+.PHONY: all venv views layout predict budget fit mc-fit mc test floor clean
 .DELETE_ON_ERROR:
 
-all: views fit
+all: views fit budget
 
 # Install the package and its dependencies
 venv: $(VENV)/installed
@@ -32,7 +36,7 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-views: build/views/pixel.spice build/gds/pixel.gds build/extracted/pixel.spice $(DECKS)
+views: build/views/pixel.spice build/gds/pixel.gds build/extracted/pixel.spice $(DECKS) $(PREDICTIONS)
 
 layout: build/gds/pixel.gds
 
@@ -63,6 +67,21 @@ build/gds/pixel.gds: layout/pixel.tcl build/views/pixel_sizes.tcl
 build/extracted/pixel.spice: build/gds/pixel.gds build/views/pixel.spice signoff/pixel.toml
 	signoff extract signoff/pixel.toml pixel
 
+# Predict the rate and its sigma/mean at each corner from the extracted cell. A prediction that fails is recorded
+# for the rate bench's post script, so that a planted fault's other rows still get their views.
+PREDICT_SOURCES := arkmatch/budget.py arkmatch/prediction.py arkmatch/floor.py arkmatch/kit.py arkmatch/waves.py \
+	mismatch/pelgrom.toml signoff/pixel.limits.toml
+
+predict: $(PREDICTIONS)
+
+$(PREDICTIONS) &: build/extracted/pixel.spice build/views/pixel.spice sizings/pixel.toml benches/rate.spice $(PREDICT_SOURCES) | $(VENV)/installed
+	$(PYTHON) -m arkmatch predict --cell pixel --record-errors
+
+# Print the budgets beside the predictions, and fail on any that could not be made
+budget: $(PREDICTIONS)
+	cat $(PREDICTIONS:%.toml=%.txt)
+	! grep -l '^error' $(PREDICTIONS)
+
 # Mismatch coefficients: the CI size, which mismatch/pelgrom.toml holds, and a larger run
 FIT_SOURCES := arkmatch/__main__.py arkmatch/montecarlo.py arkmatch/pelgrom.py arkmatch/kit.py signoff/pixel.limits.toml
 
@@ -80,6 +99,11 @@ FLOOR := $(PYTHON) -m arkmatch.floor --netlist build/extracted/pixel.spice --cor
 test: views fit
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/pixel.toml; status=$$?; $(FLOOR) || status=1; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# The rate rows with 300 samples at each corner, and arkmatch's bias against them
+mc: views
+	signoff sim signoff/pixel.toml rate --samples 300 --out build/mc
+	$(PYTHON) -m arkmatch.bias build/mc/spec/values.csv | tee build/mc/bias.txt
 
 floor: build/extracted/pixel.spice | $(VENV)/installed
 	$(FLOOR)

@@ -6,7 +6,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, montecarlo, pelgrom, sizing
+import numpy as np
+
+from . import budget, kit, montecarlo, pelgrom, prediction, sizing
 
 
 def views(args):
@@ -43,6 +45,82 @@ def fit(args):
     print(f"fit: {args.out} from {args.repeats * args.count * len(geometries)} devices in {time.monotonic() - started:.1f} s on {args.jobs or os.cpu_count()} workers")
 
 
+def inputs(args):
+    """The texts that a budget of one cell needs: extracted and schematic netlists, and the coefficients."""
+    paths = {"extracted": args.extracted or f"build/extracted/{args.cell}.spice",
+             "schematic": args.schematic or f"build/views/{args.cell}.spice"}
+    texts = {}
+    for name, path in paths.items():
+        try:
+            texts[name] = Path(path).read_text()
+        except OSError as error:
+            raise budget.BudgetError(f"{path}: can't read the {name} netlist ({error.strerror})") from None
+    return paths, texts, budget.coefficients(args.coefficients)
+
+
+def run_budget(args):
+    """Print the budget of one cell at one corner."""
+    _, texts, table = inputs(args)
+    found = budget.budget(args.cell, args.bench, texts["extracted"], texts["schematic"], table, args.corner,
+                          Path(args.runs) / args.cell / args.corner, args.jobs, args.photocurrent_sigma / 100,
+                          args.photodiode_sigma / 100)
+    print(budget.report(found), end="")
+
+
+def predict(args):
+    """Write the prediction of one cell at each corner, with its budget beside it."""
+    paths, texts, table = inputs(args)
+    sizing_path = args.sizing or f"sizings/{args.cell}.toml"
+    try:
+        sizing_text = Path(sizing_path).read_text()
+    except OSError as error:
+        raise budget.BudgetError(f"{sizing_path}: can't read the sizing file ({error.strerror})") from None
+    iph = prediction.bench_photocurrent(args.bench)
+    failed = []
+    for corner in args.corner or list(kit.corners()):
+        target = Path(args.out) / args.cell / f"{corner}.toml"
+        try:
+            found = budget.budget(args.cell, args.bench, texts["extracted"], texts["schematic"], table, corner,
+                                  Path(args.runs) / args.cell / corner, args.jobs)
+        except (budget.BudgetError, prediction.PredictionError, kit.KitError) as error:
+            if not args.record_errors:
+                raise
+            print(f"Error: predict: {error}")
+            prediction.write_error(target, args.cell, corner, str(error))
+            target.with_suffix(".txt").write_text(f"Error: {error}\n")
+            failed.append(corner)
+            continue
+        prediction.write(found, target, iph, sizing_path, sizing_text, paths["extracted"], texts["extracted"])
+        target.with_suffix(".txt").write_text(budget.report(found))
+        print(budget.report(found), end="")
+        print(f"predict: {target}")
+    if failed:
+        print(f"predict: no prediction of {args.cell} at {', '.join(failed)}; the rate bench's post script fails there")
+
+
+def run_alone(args):
+    """Monte Carlo of the rate in which only one device varies, beside that device's share in the prediction."""
+    _, texts, _ = inputs(args)
+    varied, _ = budget.elements(texts["extracted"], texts["schematic"], args.cell)
+    chosen = [element for element in varied if element.device == args.device]
+    if not chosen:
+        raise budget.BudgetError(f"{args.cell} has no varied device {args.device}")
+    text = budget.alone(texts["extracted"], args.cell, chosen[0].instance)
+    seeds = range(args.seed, args.seed + args.samples)
+    rates = np.array(budget.sample_alone(args.bench, text, args.corner, seeds, Path(args.runs) / args.cell / args.device, args.jobs))
+    spread = rates.std(ddof=1) / rates.mean()
+    low, high = pelgrom.chi_interval(spread ** 2 * (len(rates) - 1), len(rates) - 1)
+    print(f"alone: {args.cell} at {args.corner}, only {args.device} ({chosen[0].instance}) varies, seeds {seeds[0]} to {seeds[-1]}")
+    print(f"mean_rate_hz = {rates.mean():.6g}")
+    print(f"sigma_over_mean_pct = {spread * 100:.4f}  (95 % interval {low * 100:.4f} to {high * 100:.4f})")
+    table = prediction.read(Path(args.predictions) / args.cell / f"{args.corner}.toml", args.cell, args.corner)
+    shares = [entry for entry in table.get("share", []) if entry.get("device") == args.device]
+    if len(shares) != 1:
+        raise budget.BudgetError(f"the prediction has {len(shares)} shares of {args.device}")
+    print(f"share_pct = {shares[0]['share'] * 100:.4f}  (arkmatch's budget)")
+    print(f"ratio = {spread / shares[0]['share']:.3f}  (95 % interval {low / shares[0]['share']:.3f} to {high / shares[0]['share']:.3f})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arkmatch")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,10 +139,46 @@ def main(argv=None):
     two.add_argument("--runs", default="build/mismatch/runs", help="folder of the run folders")
     two.add_argument("--out", default="build/mismatch/pelgrom.toml")
     two.set_defaults(run=fit)
+    for name, function, words in (("budget", run_budget, "print the fixed-pattern-noise budget of a cell at one corner"),
+                                  ("predict", predict, "write a cell's predicted rate and sigma/mean at each corner")):
+        three = commands.add_parser(name, help=words)
+        three.add_argument("--cell", required=True)
+        three.add_argument("--bench", default="benches/rate.spice", help="the cell's rate deck")
+        three.add_argument("--extracted", help="default: build/extracted/CELL.spice")
+        three.add_argument("--schematic", help="default: build/views/CELL.spice")
+        three.add_argument("--coefficients", default="mismatch/pelgrom.toml")
+        three.add_argument("--jobs", type=int, help="parallel runs (default: all cores)")
+        three.add_argument("--runs", default=f"build/{name}/runs", help="folder of the run folders")
+        if name == "budget":
+            three.add_argument("--corner", default="tt")
+            three.add_argument("--photocurrent-sigma", type=float, default=0.0, help="stated sigma/mean of Iph, in %%")
+            three.add_argument("--photodiode-sigma", type=float, default=0.0, help="stated sigma/mean of the photodiode's capacitance, in %%")
+        else:
+            three.add_argument("--corner", action="append", help="a corner; may be given again (default: every corner)")
+            three.add_argument("--sizing", help="default: sizings/CELL.toml")
+            three.add_argument("--out", default="build/predict")
+            three.add_argument("--record-errors", action="store_true",
+                               help="write a failed prediction as an error for the post script, and go on")
+        three.set_defaults(run=function)
+    four = commands.add_parser("alone", help="Monte Carlo in which one device alone varies, against its share")
+    four.add_argument("--cell", required=True)
+    four.add_argument("--device", required=True, help="a device of the sizing file, such as ml")
+    four.add_argument("--corner", default="tt")
+    four.add_argument("--samples", type=int, default=300)
+    four.add_argument("--seed", type=int, default=1, help="seed of the first sample; the others follow")
+    four.add_argument("--bench", default="benches/rate.spice")
+    four.add_argument("--extracted", help="default: build/extracted/CELL.spice")
+    four.add_argument("--schematic", help="default: build/views/CELL.spice")
+    four.add_argument("--coefficients", default="mismatch/pelgrom.toml")
+    four.add_argument("--predictions", default="build/predict")
+    four.add_argument("--jobs", type=int, help="parallel runs (default: all cores)")
+    four.add_argument("--runs", default="build/alone/runs", help="folder of the run folders")
+    four.set_defaults(run=run_alone)
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizing.SizingError, montecarlo.MonteCarloError, pelgrom.FitError, kit.KitError) as error:
+    except (sizing.SizingError, montecarlo.MonteCarloError, pelgrom.FitError, kit.KitError, budget.BudgetError,
+            prediction.PredictionError) as error:
         print(f"arkmatch: {error}", file=sys.stderr)
         return 1
     return 0

@@ -63,8 +63,8 @@ def null_netlist(text, device):
     return "\n".join(lines)
 
 
-def deck(bench, netlist, corner):
-    """The bench as one deck at one corner, on the given netlist of the pixel."""
+def deck(bench, netlist, corner, header=None):
+    """The bench as one deck at one corner, on the given netlist of the pixel. header replaces the kit's lines."""
     text = Path(bench).read_text()
     if len(re.findall(r"(?m)^\s*tran\s", text)) != 1:
         raise FloorError(f"{bench}: expected one tran line in the control block")
@@ -72,7 +72,8 @@ def deck(bench, netlist, corner):
         raise FloorError(f"{bench}: expected an .include of the pixel from build/views")
     body = OWN_CELL.sub("", text.split("\n", 1)[1])
     body = re.sub(r"(?m)^\.end\s*$", "", body)
-    return f"* {Path(bench).stem} at {corner}\n{kit.header(corner)}.include {Path(netlist).resolve()}\n{body}\n.end\n"
+    header = kit.header(corner) if header is None else header
+    return f"* {Path(bench).stem} at {corner}\n{header}.include {Path(netlist).resolve()}\n{body}\n.end\n"
 
 
 def wait(process, seconds):
@@ -90,12 +91,8 @@ def wait(process, seconds):
         time.sleep(0.05)
 
 
-def run(bench, netlist_text, device, corner, folder):
-    """One null run in its own folder, on one thread. Returns (rate in Hz, processor seconds)."""
-    folder = kit.run_folder(folder)
-    netlist = folder / "cell.spice"
-    netlist.write_text(null_netlist(netlist_text, device))
-    (folder / "run.sp").write_text(deck(bench, netlist, corner))
+def ngspice(folder):
+    """Run the deck run.sp of a run folder on one thread. Returns the processor seconds; a failed run raises."""
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         try:
@@ -107,13 +104,23 @@ def run(bench, netlist_text, device, corner, folder):
     found = kit.trouble((folder / "run.log").read_text(errors="replace"))
     if process.returncode or found:
         raise FloorError(f"ngspice failed in {folder}: {found or f'exit code {process.returncode}'}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(bench, netlist_text, device, corner, folder):
+    """One null run in its own folder, on one thread. Returns (rate in Hz, processor seconds)."""
+    folder = kit.run_folder(folder)
+    netlist = folder / "cell.spice"
+    netlist.write_text(null_netlist(netlist_text, device))
+    (folder / "run.sp").write_text(deck(bench, netlist, corner))
+    seconds = ngspice(folder)
     try:
         figures = waves.rate(waves.load(folder / "rate.txt", waves.MEASURES["rate"][1]))
     except waves.WaveError as error:
         raise FloorError(f"{folder}: {error}") from None
     if not figures["rate_hz"]:
         raise FloorError(f"{folder}: no rate, so the null run can't be compared")
-    return figures["rate_hz"], usage.ru_utime + usage.ru_stime
+    return figures["rate_hz"], seconds
 
 
 def spread(rates):

@@ -2,10 +2,13 @@
 
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import prediction
 
 
 class WaveError(Exception):
@@ -213,15 +216,39 @@ MEASURES = {
 }
 
 
+def predicted(rate_hz, cell, folder, environment=os.environ):
+    """{rate_ratio, rate_dev, fpn_pred} of a sign-off run of a cell's rate bench, or {} at another photocurrent.
+
+    The run's corner and photocurrent come from sign-off's environment, and the netlist it simulated from the
+    cells.spice of its run folder.
+    """
+    words = {name: environment.get(f"SIGNOFF_{name}") for name in ("CORNER", "IPH")}
+    for name, value in words.items():
+        if not value:
+            raise prediction.PredictionError(f"SIGNOFF_{name} is not set, so the run can't be matched to a prediction")
+    figures, table = prediction.against(rate_hz, cell, words["CORNER"], f"sizings/{cell}.toml", Path(folder) / "cells.spice")
+    iph = prediction.spice_number(words["IPH"])
+    if not math.isclose(iph, table["iph"], rel_tol=1e-6):
+        print(f"rate: the prediction is for {table['iph']:g} A and this run's photocurrent is {iph:g} A, so it is not compared",
+              file=sys.stderr)
+        return {}
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arkmatch.waves", description="print a bench's figures as 'name = number'")
     parser.add_argument("measure", choices=MEASURES)
     parser.add_argument("file", help="the bench's wrdata file")
+    parser.add_argument("--cell", help="the cell that a rate run simulated; adds its figures against arkmatch's prediction")
     args = parser.parse_args(argv)
     function, columns = MEASURES[args.measure]
     try:
+        if args.cell and args.measure != "rate":
+            raise WaveError("--cell goes with the rate measure alone")
         figures = function(load(args.file, columns))
-    except WaveError as error:
+        if args.cell:
+            figures |= predicted(figures["rate_hz"], args.cell, Path(args.file).parent)
+    except (WaveError, prediction.PredictionError) as error:
         print(f"Error: {args.measure}: {error}")
         return 1
     for name, value in figures.items():

@@ -9,8 +9,9 @@ from VM, where Vdelay is the reset's overshoot past Vsw, and the rate is f = Iph
 
 Runs named below:
 
-* **Sign-off T** is ``make test`` on the working tree that became this commit: ``signoff run signoff/pixel.toml`` on the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, then the null-run floor.
+* **Sign-off T** is ``make test`` on the working tree that became commit 7eb65a0: ``signoff run signoff/pixel.toml`` on the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, then the null-run floor.
 * **Sign-off R** is the same on an earlier state of the work, with MP2 at 0.42/2 um, MN2 at 1/0.5 um and the first layout of the current-limited pixel.
+* **Sign-off P** is the same with arkmatch's predictions and the rows that judge them (P in the table), on the working tree of the budget's commit. Its other figures equal Sign-off T's. ``doc/budget.rst`` gives the budget behind them.
 * **Corners E** is ``signoff sim`` of the rate, reset and handshake benches on the extracted pixel with a scratch configuration that adds the sf and fs corners (27 C, 3.3 V) and a sigma/mean row over 60 samples at those two corners.
 * **Load L** is ``signoff sim signoff/pixel.toml rate --samples 0 --at cvm=10f``: the rate bench with 10 fF more on VM.
 * **Probe S** is a set of schematic probes made while sizing: ngspice decks of the pixel with the benches' periphery and bias, written by a script outside the project, with a series gate source on each transistor for the sensitivities, and a 0 V source in each supply branch to split the current. They are not sign-off.
@@ -104,6 +105,27 @@ All figures are on the extracted pixel, from Sign-off T unless another run is na
      - 0.742 (E)
      - 0.797 (E)
      - 2
+   * - fpn_pred, arkmatch's prediction (%)
+     - 0.705 (P)
+     - 0.652 (P)
+     - 0.753 (P)
+     -
+     -
+     - 2
+   * - sigma of rate_dev, 60 samples
+     - 1.094 (P)
+     - 1.092 (P)
+     - 1.095 (P)
+     -
+     -
+     - 0.8 to 1.3333
+   * - mean of rate_ratio, 60 samples
+     - 1.0002 (P)
+     - 1.0002 (P)
+     - 1.0003 (P)
+     -
+     -
+     - 0.99 to 1.01
    * - VM lowest (V)
      - 0.289
      - 0.307

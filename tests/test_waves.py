@@ -216,3 +216,23 @@ def test_command_fails_on_bad_input(tmp_path, capsys):
     path.write_text("garbage\n")
     assert waves.main(["rate", str(path)]) == 1
     assert "\nError: rate:" in capsys.readouterr().out
+
+
+def test_command_with_a_cell_fails_without_its_prediction(tmp_path, capsys, monkeypatch):
+    print("the rate post script, told its cell, fails when build/predict holds nothing for it")
+    path = rate_file(tmp_path, [0.04, 0.09, 0.14])
+    (tmp_path / "cells.spice").write_text(".subckt pixel VDD VSS\n.ends\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_IPH", "4p")
+    assert waves.main(["rate", str(path), "--cell", "pixel"]) == 1
+    output = capsys.readouterr().out
+    assert "Error: rate:" in output and "no prediction" in output
+    assert "rate_hz" not in output
+
+
+def test_command_refuses_a_cell_for_another_measure(tmp_path, capsys):
+    print("--cell goes with the rate measure alone")
+    path = rate_file(tmp_path, [0.04, 0.09, 0.14])
+    assert waves.main(["reset", str(path), "--cell", "pixel"]) == 1
+    assert "--cell goes with the rate measure alone" in capsys.readouterr().out

@@ -1,0 +1,346 @@
+"""Fixed-pattern-noise budget and prediction of a pixel cell."""
+
+import concurrent.futures
+import math
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import floor, kit, waves
+from .prediction import positive, subcircuit
+
+MOS = re.compile(r"^sky130_fd_pr__([np]fet_\w+)$")
+MIM = re.compile(r"^sky130_fd_pr__(cap_mim_m3_1)$")
+PHOTODIODE = re.compile(r"^sky130_fd_pr__(diode_pw2nd_05v5)$")
+SIZE = re.compile(r"(?i)^(w|l|area|perim)=([-+.\deE]+)$")
+
+# Each difference moves one device by this many of its own sigmas, well above the bench's null-run floor
+STEP_SIGMAS = 2.0
+
+# Coefficients of one device, from mismatch/pelgrom.toml: (key, unit of the key in SI)
+COEFFICIENT = {"nfet_g5v0d10v5": ("a_vt_single", 1e-3), "pfet_g5v0d10v5": ("a_vt_single", 1e-3),
+               "cap_mim_m3_1": ("a_c_single", 1e-2)}
+
+# Stands for each run's own netlist in a deck written once for all runs
+PLACEHOLDER = Path("/@CELL@")
+
+
+class BudgetError(Exception):
+    """A budget or prediction that can't be made or read."""
+
+
+@dataclass(frozen=True)
+class Element:
+    """One varied device of the extracted cell: a transistor's threshold or a capacitor's value."""
+
+    instance: str
+    device: str
+    kind: str
+    w: float
+    l: float
+    gate: str = None
+
+    @property
+    def parameter(self):
+        return f"mm_{self.instance.lower()}"
+
+    @property
+    def term(self):
+        return "threshold" if self.gate else "slope"
+
+
+@dataclass
+class Share:
+    element: Element
+    sigma: float
+    sensitivity: float
+
+    @property
+    def share(self):
+        return abs(self.sensitivity * self.sigma)
+
+
+@dataclass
+class Budget:
+    cell: str
+    corner: str
+    shares: list
+    photocurrent_sigma: float = 0.0
+    photodiode_sigma: float = 0.0
+    photodiode_sensitivity: float = 0.0
+    f_pred: float = 0.0
+    core_seconds: float = 0.0
+    runs: int = 0
+    notes: list = field(default_factory=list)
+
+    def term(self, name):
+        return math.sqrt(sum(share.share ** 2 for share in self.shares if share.element.term == name))
+
+    @property
+    def fpn_pred(self):
+        """Quadrature sum of the terms that the kit's Monte Carlo varies."""
+        return math.hypot(self.term("slope"), self.term("threshold"))
+
+    @property
+    def linear(self):
+        return self.term("slope") + self.term("threshold")
+
+    @property
+    def stated(self):
+        """The photocurrent and photodiode terms, which the benches can't see."""
+        return math.hypot(self.photocurrent_sigma, self.photodiode_sigma * self.photodiode_sensitivity)
+
+
+def coefficients(path):
+    """{kind: single-device coefficient in SI (V um, or a fraction um)} from a coefficient file."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise BudgetError(f"{path}: can't read the coefficients ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BudgetError(f"{path}: not valid TOML: {error}") from None
+    found = {}
+    for kind, (key, unit) in COEFFICIENT.items():
+        value = table.get(kind, {}).get(key) if isinstance(table.get(kind), dict) else None
+        if not positive(value):
+            raise BudgetError(f"{path}: {kind}.{key}: expected a positive number, got {value!r}")
+        found[kind] = value * unit
+    return found
+
+
+def sigma(element, table):
+    """Pelgrom sigma of one device: V for a threshold, a fraction for a capacitance."""
+    return table[element.kind] / math.sqrt(element.w * element.l)
+
+
+def instances(text):
+    """[(name, nets, model, {size: value})] of the subcircuit instances of a netlist."""
+    found = []
+    for line in floor.logical_lines(text):
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        sizes = {match[1].lower(): float(match[2]) for word in words if (match := SIZE.match(word))}
+        plain = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            plain.append(word)
+        found.append((words[0], [net.lower() for net in plain[:-1]], plain[-1] if plain else "", sizes))
+    return found
+
+
+def signature(nets, model, sizes):
+    """What ties an extracted device to its schematic one: model, size, gate and the other nets as a set."""
+    size = (round(sizes.get("w", 0), 4), round(sizes.get("l", 0), 4))
+    if MOS.match(model):
+        return model, size, nets[1], frozenset((nets[0], nets[2]))
+    return model, size, frozenset(nets)
+
+
+def elements(extracted, schematic, cell):
+    """The transistors and MiM capacitors of the extracted cell, each named after its schematic device.
+
+    Also returns the photodiode's instance, or None.
+    """
+    named = {}
+    for name, nets, model, sizes in instances(subcircuit(schematic, cell)):
+        if MOS.match(model) or MIM.match(model):
+            named.setdefault(signature(nets, model, sizes), []).append(name[1:].lower())
+    found, photodiode = [], None
+    for name, nets, model, sizes in instances(subcircuit(extracted, cell)):
+        if PHOTODIODE.match(model):
+            photodiode = name
+            continue
+        kind = MOS.match(model) or MIM.match(model)
+        if not kind:
+            continue
+        if "w" not in sizes or "l" not in sizes:
+            raise BudgetError(f"{name}: no w and l on the extracted {model}")
+        devices = named.get(signature(nets, model, sizes), [])
+        if len(devices) != 1:
+            what = "no" if not devices else f"{len(devices)} ({', '.join(devices)})"
+            raise BudgetError(f"{name} ({model} {sizes['w']:g}/{sizes['l']:g} on {' '.join(nets)}): {what} schematic devices match")
+        gate = nets[1] if MOS.match(model) else None
+        found.append(Element(name, devices[0], kind[1], sizes["w"], sizes["l"], gate))
+    if not found:
+        raise BudgetError(f"the extracted {cell} has no transistor or MiM capacitor of the kit")
+    return found, photodiode
+
+
+def perturbed(text, cell, varied, photodiode=None):
+    """The extracted cell with a parameter on every varied device, all of them in every run.
+
+    A transistor's gate gets a series source that raises the magnitude of its threshold by mm_NAME volts. A MiM
+    capacitor's width is stretched so that its capacitance grows by the fraction mm_NAME, and so is the photodiode's
+    area and perimeter.
+    """
+    block = subcircuit(text, cell)
+    by_name = {element.instance: element for element in varied}
+    lines = []
+    for line in floor.logical_lines(block):
+        words = line.split()
+        element = by_name.get(words[0]) if words else None
+        if element and element.gate:
+            inner, gate = f"mm_gate_{element.instance.lower()}", words[2]
+            sign = "" if element.kind.startswith("pfet") else "-"
+            words[2] = inner
+            line = " ".join(words) + f"\nV{element.parameter} {inner} {gate} {{{sign}{element.parameter}}}"
+        elif element:
+            grow = "sw_cap_mim_dw*1e6"
+            words = [f"w={{(1+{element.parameter})*({element.w:g}+{grow})-{grow}}}" if word.lower().startswith("w=") else word
+                     for word in words]
+            line = " ".join(words)
+        elif photodiode and words and words[0] == photodiode:
+            words = [f"{word.split('=')[0]}={{{word.split('=')[1]}*(1+mm_photodiode)}}"
+                     if word.lower().startswith(("area=", "perim=")) else word for word in words]
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def period_deck(bench, netlist, corner):
+    """The rate bench ended at the second rise of VAP: one whole period, from the end of the first reset.
+
+    Its tran line is the bench's own, so the step limits and tolerances are the same.
+    """
+    text = floor.deck(bench, netlist, corner)
+    tran = re.search(r"(?m)^\s*tran\s.*$", text)[0].strip()
+    control = "\n".join([
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "stop when v(xdut.vap) > 2.4", tran,
+        "let last = length(time) - 1", "if time[last] < 0.2199", "  delete all",
+        "  stop when v(xdut.vap) < 0.6", "  resume", "end",
+        "let last = length(time) - 1", "if time[last] < 0.2199", "  delete all",
+        "  stop when v(xdut.vap) > 2.4", "  resume", "end",
+        "wrdata period.txt v(vdd) v(xdut.vap)", ".endc"])
+    return re.sub(r"(?ms)^\.control\b.*?^\.endc\b", lambda _: control, text)
+
+
+def period_rate(path):
+    """1 / the time between the first two rises of VAP, from a period run's waveforms."""
+    found = waves.load(path, ["v(vdd)", "v(xdut.vap)"])
+    rises = [when for when, sense in waves.logic_edges(found, "v(xdut.vap)", waves.supply(found)) if sense > 0]
+    if len(rises) < 2:
+        raise BudgetError(f"{path}: {len(rises)} rises of VAP, so no period")
+    return 1 / (rises[1] - rises[0])
+
+
+def simulate(deck_text, netlist_text, folder, result):
+    """One ngspice run in its own folder. Returns (rate in Hz, processor seconds)."""
+    folder = kit.run_folder(folder)
+    (folder / "cell.spice").write_text(netlist_text)
+    (folder / "run.sp").write_text(deck_text.replace(str(PLACEHOLDER), str(folder / "cell.spice")))
+    try:
+        seconds = floor.ngspice(folder)
+        if result == "period":
+            return period_rate(folder / "period.txt"), seconds
+        figures = waves.rate(waves.load(folder / "rate.txt", waves.MEASURES["rate"][1]))
+    except (floor.FloorError, waves.WaveError) as error:
+        raise BudgetError(str(error)) from None
+    if not figures["rate_hz"]:
+        raise BudgetError(f"{folder}: the rate bench saw no period")
+    return figures["rate_hz"], seconds
+
+
+def parameters(values):
+    return "".join(f".param {name}={value:.9g}\n" for name, value in values.items())
+
+
+def budget(cell, bench, extracted, schematic, table, corner, folder, jobs=None,
+           photocurrent_sigma=0.0, photodiode_sigma=0.0):
+    """The budget of one cell at one corner: every device's share, and f_pred from the rate bench itself."""
+    varied, photodiode = elements(extracted, schematic, cell)
+    if photodiode_sigma and not photodiode:
+        raise BudgetError(f"a photodiode sigma is stated, but the extracted {cell} has no photodiode")
+    photodiode = photodiode if photodiode_sigma else None
+    sigmas = {element.parameter: sigma(element, table) for element in varied}
+    if photodiode:
+        sigmas["mm_photodiode"] = photodiode_sigma
+    text = perturbed(extracted, cell, varied, photodiode)
+    zero = {name: 0.0 for name in sigmas}
+    short = period_deck(bench, PLACEHOLDER, corner)
+    whole = floor.deck(bench, PLACEHOLDER, corner)
+
+    # Run the bench on the plain cell, then each parameter two sigmas either side
+    plans = {"nominal": (whole, subcircuit(extracted, cell) + "\n", "rate")}
+    for name, size in sigmas.items():
+        for sense, label in ((1, "up"), (-1, "down")):
+            plans[f"{name}_{label}"] = (short, parameters(zero | {name: sense * STEP_SIGMAS * size}) + text, "period")
+    with concurrent.futures.ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+        futures = {key: pool.submit(simulate, deck_text, netlist, Path(folder) / key, result)
+                   for key, (deck_text, netlist, result) in plans.items()}
+        results = {}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except (BudgetError, kit.KitError) as error:
+                raise BudgetError(f"{cell} at {corner}, run {key}: {error}") from None
+
+    def slope(name):
+        up, down = results[f"{name}_up"][0], results[f"{name}_down"][0]
+        return (math.log(up) - math.log(down)) / (2 * STEP_SIGMAS * sigmas[name])
+
+    shares = [Share(element, sigmas[element.parameter], slope(element.parameter)) for element in varied]
+    return Budget(cell, corner, shares, photocurrent_sigma, photodiode_sigma,
+                  slope("mm_photodiode") if photodiode else 0.0, results["nominal"][0],
+                  sum(seconds for _, seconds in results.values()), len(results))
+
+
+def alone(text, cell, instance):
+    """The cell with one instance wrapped in a subcircuit of its own, where the kit's mismatch is switched on.
+
+    The deck sets mismatch_factor to zero, and the wrapper's own .param, which ngspice resolves first inside it,
+    sets it back to one, so that only this instance draws its mismatch.
+    """
+    block = subcircuit(text, cell)
+    lines, wrapper = [], None
+    for line in floor.logical_lines(block):
+        words = line.split()
+        if words and words[0] == instance:
+            plain = [index for index, word in enumerate(words) if "=" not in word]
+            model = plain[-1]
+            nets = words[1:model]
+            name = f"mm_alone_{instance.lower()}"
+            ports = " ".join(f"p{index}" for index in range(len(nets)))
+            wrapper = "\n".join([f".subckt {name} {ports}", ".param mismatch_factor=1",
+                                  f"X1 {ports} {' '.join(words[model:])}", f".ends {name}"])
+            line = " ".join([words[0], *nets, name])
+        lines.append(line)
+    if wrapper is None:
+        raise BudgetError(f"the extracted {cell} has no instance {instance}")
+    return wrapper + "\n" + "\n".join(lines) + "\n"
+
+
+def sample_alone(bench, text, corner, seeds, folder, jobs=None):
+    """Rates of the rate bench over mismatch samples in which only the wrapped instance varies."""
+    def one(seed):
+        header = kit.header(corner, mismatch=True, seed=seed) + ".param mismatch_factor=0\n"
+        deck_text = floor.deck(bench, PLACEHOLDER, corner, header)
+        return simulate(deck_text, text, Path(folder) / f"sample_{seed}", "rate")
+
+    with concurrent.futures.ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
+        return [rate for rate, _ in pool.map(one, seeds)]
+
+
+def report(found):
+    """The budget as text: every device's share, the two terms, their quadrature sum and the linear sum."""
+    lines = [f"budget: {found.cell} at {found.corner}, f_pred {found.f_pred:.6g} Hz",
+             f"{'device':8s} {'instance':8s} {'kind':16s} {'w/l (um)':>12s} {'sigma':>10s} {'d ln f/dx':>11s} {'share %':>8s}  term"]
+    for share in sorted(found.shares, key=lambda share: -share.share):
+        element = share.element
+        unit = "mV" if element.gate else "%"
+        scale = 1e3 if element.gate else 1e2
+        per = "/V" if element.gate else ""
+        lines.append(f"{element.device:8s} {element.instance:8s} {element.kind:16s} {element.w:5.3g}/{element.l:<6.3g} "
+                     f"{share.sigma * scale:7.3f} {unit:2s} {share.sensitivity:8.4f}{per:3s} {share.share * 100:8.4f}  {element.term}")
+    lines += [f"slope term       {found.term('slope') * 100:.4f} %",
+              f"threshold term   {found.term('threshold') * 100:.4f} %",
+              f"quadrature sum   {found.fpn_pred * 100:.4f} %  (fpn_pred)",
+              f"linear sum       {found.linear * 100:.4f} %  (the paper's way, an upper bound)",
+              f"stated, apart    {found.stated * 100:.4f} %  (photocurrent {found.photocurrent_sigma * 100:g} %, "
+              f"photodiode capacitance {found.photodiode_sigma * 100:g} %; the kit's Monte Carlo varies neither)",
+              f"cost             {found.core_seconds:.1f} core-seconds in {found.runs} runs"]
+    return "\n".join(lines) + "\n"

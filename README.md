@@ -35,10 +35,10 @@ Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages into `.venv`, then builds the views (netlists of the schematic and benches, the layout and its extracted netlist) and fits the mismatch coefficients |
+| `make` | installs the Python packages into `.venv`, then builds the views (netlists of the schematic and benches, the layout, its extracted netlist and arkmatch's predictions), fits the mismatch coefficients and prints the fixed-pattern-noise budget |
 | `make test` | does the same, runs the unit tests, runs `signoff run signoff/pixel.toml`, measures the rate bench's numerical floor and prints `signoff/pending` |
 
-Two more targets are run outside CI. `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` measures the numerical floor on its own, against the figures of the last `make test`.
+Three more targets are run outside CI. `make mc` runs the rate rows with 300 mismatch samples at each corner and prints arkmatch's bias against them, `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` measures the numerical floor on its own, against the figures of the last `make test`.
 
 `make` needs Python 3.11 as `python3.11` (or `make BASE_PYTHON=...`) and creates `.venv` with numpy, scipy, pandas, spicelib and pytest. `.ci/run` finds Python 3.11, installs the system packages it needs and calls `make test`. Both run with an empty HOME, since xschem is given a folder of its own under `build/`.
 
@@ -62,7 +62,7 @@ The benches are `benches/rate`, `benches/reset` and `benches/handshake`. Each de
 
 | Bench | Figures |
 |---|---|
-| rate | `rate_hz` (period between the first two falls of VAP after the first reset; 0 when fewer than two arrive in 220 ms), `idd_na`, `first_reset_us` |
+| rate | `rate_hz` (period between the first two falls of VAP after the first reset; 0 when fewer than two arrive in 220 ms), `idd_na`, `first_reset_us`, and at the predicted photocurrent `rate_ratio`, `rate_dev` and `fpn_pred` |
 | reset | `vm_max_v`, `vm_min_v` from the end of the first reset to the second event after it; `vsw_v`, `swing_v` (peak less Vsw), `kick_v` (dVm) and `vdelay_v` (swing less dVm) |
 | handshake | `cycles_ok` (cycles whose edges came in four-phase order), `cycles` |
 
@@ -80,6 +80,12 @@ with W and L the drawn sizes in um. Each coefficient comes with a 95 % interval 
 
 The coefficients are written to `mismatch/pelgrom.toml`, which is generated and committed. Sign-off's `[[rebuilt]]` compares it with the file that `make fit` writes in every run, and a test holds each A_Vt and A_C within 15 % of the value that the kit's model files give for the same convention. Decks write the kit's corner sections as direct includes (`arkmatch/kit.py`), because ngspice spends about 9 s reading the kit through `.lib`. [doc/mismatch.rst](doc/mismatch.rst) gives the coefficients.
 
+## Fixed-pattern-noise budget
+
+`python -m arkmatch predict --cell pixel`, which `make views` runs, predicts the rate at zero mismatch (f_pred) and its sigma/mean (fpn_pred) at every corner and writes them to `build/predict/pixel/`. Each device's share is its sensitivity, d ln f / dVth for a transistor or d ln f / d ln C for a MiM capacitor, times its Pelgrom sigma from `mismatch/pelgrom.toml`. The sensitivities come from one-period transients of the extracted cell with each device moved two sigmas either way, and the shares add in quadrature. `python -m arkmatch budget --cell pixel --corner tt` prints every share, the slope and event-threshold terms, their quadrature sum and the linear sum of the second-generation address-event imager paper (section 3).
+
+The rate bench's post script is told its cell and prints `rate_ratio` (rate over f_pred), `rate_dev` ((rate - f_pred) / (f_pred * fpn_pred)) and `fpn_pred` for each run, and it fails when the prediction is missing, or stale against the sizing file or the netlist that sign-off simulated. The rows fpn_predicted, fpn_prediction and rate_prediction judge these figures. For the pixel, fpn_pred is 0.65 to 0.75 % over tt, ss and ff, ML and MRB carry almost all of it, and 300 Monte Carlo samples measured 0.977 times the prediction at every corner. [doc/budget.rst](doc/budget.rst) gives the method, the shares, the bias, the hand check and the cost.
+
 ## Layout
 
 `layout/pixel.tcl` draws the pixel in Magic with the kit's transistor and MiM generators, from the same sizes as the netlist, and writes `build/gds/pixel.gds`. No GDS is committed. The photodiode is drawn by the generator itself, with one contact row along the edge that faces MLR and no local interconnect, contact or metal over the rest of the junction, and a closed ring of substrate tap tied to VSS surrounds it and MLR, the two diffusions of VM. The capacitors sit over the transistors and clear of the photodiode.
@@ -95,12 +101,12 @@ The coefficients are written to `mismatch/pelgrom.toml`, which is generated and 
 
 | Folder | Contents |
 |---|---|
-| `arkmatch/` | the Python package: sizing files, bench measures, the numerical floor, kit includes, unit-device Monte Carlo and Pelgrom fits |
+| `arkmatch/` | the Python package: sizing files, bench measures, the numerical floor, kit includes, unit-device Monte Carlo and Pelgrom fits, the budget, predictions and the Monte Carlo bias |
 | `mismatch/` | the fitted mismatch coefficients, generated by `make fit` |
 | `xschem/` | schematic and symbol of the pixel |
 | `benches/` | testbench schematics, the periphery with its bias, and the ngspice decks that sign-off runs |
 | `sizings/` | the sizing of each pixel cell |
 | `layout/` | Magic Tcl generators |
 | `signoff/` | `pixel.toml`, the locked `pixel.limits.toml` and `pending` |
-| `doc/` | the pixel's design and figures, the mismatch coefficients, and the design review table |
+| `doc/` | the pixel's design and figures, the mismatch coefficients, the fixed-pattern-noise budget, and the design review table |
 | `tests/` | pytest tests, `cases/`, `fixtures/` and `faults/` (planted patches) |
