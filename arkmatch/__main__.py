@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, kit, montecarlo, pelgrom, prediction, sizing
+from . import budget, kit, montecarlo, pelgrom, prediction, size, sizing
 
 
 def views(args):
@@ -20,9 +20,9 @@ def views(args):
             text = source.read_text()
         except OSError as error:
             raise sizing.SizingError(f"{source}: can't read the netlist ({error.strerror})") from None
-        target = Path(args.out) / source.name
+        target = Path(args.out) / f"{chosen.cell}{source.suffix}"
         target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(sizing.fill(text, chosen, source))
+        target.write_text(sizing.netlist(text, chosen, source))
         print(f"views: {target} from {source} with {chosen.path}")
     if args.tcl:
         Path(args.tcl).parent.mkdir(parents=True, exist_ok=True)
@@ -121,6 +121,46 @@ def run_alone(args):
     print(f"ratio = {spread / shares[0]['share']:.3f}  (95 % interval {low / shares[0]['share']:.3f} to {high / shares[0]['share']:.3f})")
 
 
+def run_size(args):
+    """Size each named cell for its target from one base budget of the plan, and write its sizing file."""
+    if len(args.cell) != len(args.target):
+        raise sizing.SizingError("give one --target for each --cell")
+    out = Path(args.out).resolve()
+    if out == Path("sizings").resolve():
+        raise sizing.SizingError("arkmatch size writes into build/sizings, never over the committed sizing files")
+    plan = sizing.read(args.plan, plan=True)
+    try:
+        template = Path(args.template).read_text()
+    except OSError as error:
+        raise sizing.SizingError(f"{args.template}: can't read the schematic netlist ({error.strerror})") from None
+    table = budget.coefficients(args.coefficients)
+    benches = {"rate": args.bench, "reset": args.reset}
+    corners = list(kit.corners())
+    print(f"size: base budget of {args.plan}, extracted at its least sizes, at {', '.join(corners)}")
+    schematic, extracted = size.draw(plan, template, {}, Path(args.runs) / "base" / "build")
+    base = {corner: budget.budget(plan.cell, args.bench, extracted, schematic, table, corner, Path(args.runs) / "base" / corner, args.jobs)
+            for corner in corners}
+    for cell, target in zip(args.cell, args.target):
+        result = size.size(plan, template, cell, target / 100, base, benches, table, Path(args.runs) / cell, args.jobs)
+        print(size.report(result), end="")
+        widened = [name for name, (w, _) in result.widths.items() if w > plan.devices[name].w]
+        if args.brute and widened:
+            models = [size.model(found, plan, table) for found in base.values()]
+            _, area = size.brute(models, target / 100, widened)
+            print(f"  brute force over the widths of {', '.join(widened)} on the base budget: {area:.2f} um2, against "
+                  f"{models[0].area(size.allocate(models, target / 100)):.2f} um2 from the closed form")
+            weights = {term.device: max(other.weight for model_ in models for other in model_.terms if other.device == term.device)
+                       for term in models[0].terms}
+            for name, (w, l) in result.widths.items():
+                print(f"  {name}: sensitivity times coefficient {weights[name] * 1e3:.3f}e-3 um, "
+                      f"{weights[name] / sum(weights.values()) * 100:.1f} % of the sum; chosen gate area {w * l:.2f} um2, "
+                      f"{w * l / result.area * 100:.1f} % of the sized area")
+        command = f"python -m arkmatch size --cell {cell} --target {target:g}"
+        out.mkdir(parents=True, exist_ok=True)
+        (out / f"{cell}.toml").write_text(size.text(result, plan, command))
+        print(f"size: {out / f'{cell}.toml'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arkmatch")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -160,6 +200,19 @@ def main(argv=None):
             three.add_argument("--record-errors", action="store_true",
                                help="write a failed prediction as an error for the post script, and go on")
         three.set_defaults(run=function)
+    five = commands.add_parser("size", help="size cells to fixed-pattern-noise targets at the least gate area")
+    five.add_argument("--cell", action="append", required=True, help="a cell to size; may be given again")
+    five.add_argument("--target", action="append", type=float, required=True, help="its sigma/mean at the worst corner, in %%")
+    five.add_argument("--plan", default="sizings/plan.toml")
+    five.add_argument("--template", default="build/xschem/pixel.spice", help="the schematic's netlist with SZ_ tokens")
+    five.add_argument("--bench", default="benches/rate.spice")
+    five.add_argument("--reset", default="benches/reset.spice")
+    five.add_argument("--coefficients", default="mismatch/pelgrom.toml")
+    five.add_argument("--out", default="build/sizings")
+    five.add_argument("--brute", action="store_true", help="also search a grid of the same budget, for comparison")
+    five.add_argument("--jobs", type=int, help="parallel runs (default: all cores)")
+    five.add_argument("--runs", default="build/size/runs", help="folder of the run folders")
+    five.set_defaults(run=run_size)
     four = commands.add_parser("alone", help="Monte Carlo in which one device alone varies, against its share")
     four.add_argument("--cell", required=True)
     four.add_argument("--device", required=True, help="a device of the sizing file, such as ml")

@@ -8,7 +8,8 @@ import sys
 
 from . import pelgrom
 
-SAMPLES = re.compile(r"^(\S+) .*sigma/mean of (\d+) samples")
+ROW = re.compile(r"^(fpn|rate)_prediction(_\w+)?$")
+WHERE = re.compile(r"^(\S+) .*(sigma|mean) of (\d+) samples")
 
 
 class BiasError(Exception):
@@ -16,63 +17,66 @@ class BiasError(Exception):
 
 
 def figures(values):
-    """{corner: (samples, measured sigma/mean, predicted sigma/mean)} from the fpn_4pa and fpn_predicted rows."""
+    """{(cell, corner): (samples, sigma of rate_dev, mean of rate_ratio)} from the prediction rows of values.csv.
+
+    sigma(rate_dev) is the measured sigma/mean over the predicted one, times mean / f_pred, which the mean of
+    rate_ratio takes out again.
+    """
     try:
         with open(values, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise BiasError(f"{values}: can't read sign-off's figures ({error.strerror})") from None
-    measured, predicted = {}, {}
+    found = {"fpn": {}, "rate": {}}
     for row in rows:
-        name, where = row.get("row"), row.get("where") or ""
-        if name not in ("fpn_4pa", "fpn_predicted"):
+        name, where = row.get("row") or "", row.get("where") or ""
+        matched = ROW.match(name)
+        if not matched:
             continue
+        place = WHERE.match(where)
+        if not place:
+            raise BiasError(f"{values}: {name} at {where}: no 'sigma of N samples' or 'mean of N samples'")
         try:
             value = float(row["value"])
         except (TypeError, ValueError):
             raise BiasError(f"{values}: {name} at {where}: not a number: {row.get('value')!r}") from None
         if not math.isfinite(value) or value <= 0:
-            raise BiasError(f"{values}: {name} at {where}: {value:g} is no sigma/mean")
-        if name == "fpn_predicted":
-            predicted[where.split()[0]] = value
-            continue
-        found = SAMPLES.match(where)
-        if not found:
-            raise BiasError(f"{values}: fpn_4pa at {where}: no 'sigma/mean of N samples'")
-        measured[found[1]] = (int(found[2]), value)
-    if not measured:
-        raise BiasError(f"{values}: no fpn_4pa row")
-    missing = sorted(set(measured) ^ set(predicted))
+            raise BiasError(f"{values}: {name} at {where}: {value:g} is no sigma or mean ratio")
+        cell = "pixel" + (matched[2] or "")
+        found[matched[1]][cell, place[1]] = (int(place[3]), value)
+    if not found["fpn"]:
+        raise BiasError(f"{values}: no fpn_prediction row")
+    missing = sorted(set(found["fpn"]) ^ set(found["rate"]))
     if missing:
-        raise BiasError(f"{values}: corner {missing[0]} has only one of fpn_4pa and fpn_predicted")
-    return {corner: (count, value, predicted[corner]) for corner, (count, value) in measured.items()}
+        raise BiasError(f"{values}: {missing[0][0]} at {missing[0][1]} has only one of fpn_prediction and rate_prediction")
+    return {key: (count, value, found["rate"][key][1]) for key, (count, value) in found["fpn"].items()}
 
 
-def bias(count, measured, predicted):
-    """(measured over predicted, and its 95 % interval from the sampling error of the measured sigma)."""
+def bias(count, deviation, ratio):
+    """(measured over predicted sigma/mean, and its 95 % interval from the sampling error of the measured sigma)."""
     if count < 3:
         raise BiasError(f"{count} samples give no interval")
-    low, high = pelgrom.chi_interval(measured ** 2 * (count - 1), count - 1)
-    return measured / predicted, low / predicted, high / predicted
+    low, high = pelgrom.chi_interval(deviation ** 2 * (count - 1), count - 1)
+    return deviation / ratio, low / ratio, high / ratio
 
 
 def table(found):
-    """Text table of the bias at each corner, and the corner whose bias lies farthest from one."""
-    lines = [f"{'corner':6s} {'samples':>7s} {'measured %':>10s} {'predicted %':>11s} {'bias':>6s}  95 % interval"]
+    """Text table of the bias of each cell and corner, and the one whose bias lies farthest from one."""
+    lines = [f"{'cell':8s} {'corner':6s} {'samples':>7s} {'sigma(dev)':>10s} {'mean ratio':>10s} {'bias':>6s}  95 % interval"]
     worst = None
-    for corner, (count, measured, predicted) in found.items():
-        ratio, low, high = bias(count, measured, predicted)
-        lines.append(f"{corner:6s} {count:7d} {measured * 100:10.4f} {predicted * 100:11.4f} {ratio:6.3f}  {low:.3f} to {high:.3f}")
-        if worst is None or abs(math.log(ratio)) > abs(math.log(worst[1])):
-            worst = corner, ratio
-    lines.append(f"largest bias: {worst[1]:.3f} at {worst[0]}")
+    for (cell, corner), (count, deviation, ratio) in found.items():
+        value, low, high = bias(count, deviation, ratio)
+        lines.append(f"{cell:8s} {corner:6s} {count:7d} {deviation:10.4f} {ratio:10.5f} {value:6.3f}  {low:.3f} to {high:.3f}")
+        if worst is None or abs(math.log(value)) > abs(math.log(worst[2])):
+            worst = cell, corner, value
+    lines.append(f"largest bias: {worst[2]:.3f}, {worst[0]} at {worst[1]}")
     return "\n".join(lines) + "\n", worst
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arkmatch.bias",
-                                     description="Monte Carlo sigma/mean over arkmatch's prediction at each corner")
-    parser.add_argument("values", help="spec/values.csv of a signoff sim of the rate bench with samples")
+                                     description="Monte Carlo sigma/mean over arkmatch's prediction, for each cell and corner")
+    parser.add_argument("values", help="spec/values.csv of a signoff sim of the rate decks with samples")
     args = parser.parse_args(argv)
     try:
         text, _ = table(figures(args.values))

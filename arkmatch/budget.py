@@ -19,6 +19,9 @@ SIZE = re.compile(r"(?i)^(w|l|area|perim)=([-+.\deE]+)$")
 # Each difference moves one device by this many of its own sigmas, well above the bench's null-run floor
 STEP_SIGMAS = 2.0
 
+# Runs of one ngspice process. The batches are the same on any machine, so a budget is too.
+BATCH = 6
+
 # Coefficients of one device, from mismatch/pelgrom.toml: (key, unit of the key in SI)
 COEFFICIENT = {"nfet_g5v0d10v5": ("a_vt_single", 1e-3), "pfet_g5v0d10v5": ("a_vt_single", 1e-3),
                "cap_mim_m3_1": ("a_c_single", 1e-2)}
@@ -201,22 +204,26 @@ def perturbed(text, cell, varied, photodiode=None):
     return "\n".join(lines) + "\n"
 
 
-def period_deck(bench, netlist, corner):
-    """The rate bench ended at the second rise of VAP: one whole period, from the end of the first reset.
+def period_deck(bench, netlist, corner, runs):
+    """The rate bench ended at the second rise of VAP, once for each {parameter: value} of runs, in one ngspice.
 
-    Its tran line is the bench's own, so the step limits and tolerances are the same.
+    Each run covers one whole period, from the end of the first reset, and writes period_N.txt. alterparam and
+    reset give each run its values, which spares the kit's start-up of a process per run. The tran line is the
+    bench's own, so the step limits and tolerances are the same.
     """
     text = floor.deck(bench, netlist, corner)
     tran = re.search(r"(?m)^\s*tran\s.*$", text)[0].strip()
-    control = "\n".join([
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        "stop when v(xdut.vap) > 2.4", tran,
-        "let last = length(time) - 1", "if time[last] < 0.2199", "  delete all",
-        "  stop when v(xdut.vap) < 0.6", "  resume", "end",
-        "let last = length(time) - 1", "if time[last] < 0.2199", "  delete all",
-        "  stop when v(xdut.vap) > 2.4", "  resume", "end",
-        "wrdata period.txt v(vdd) v(xdut.vap)", ".endc"])
-    return re.sub(r"(?ms)^\.control\b.*?^\.endc\b", lambda _: control, text)
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for number, values in enumerate(runs):
+        lines += [f"alterparam {name}={value:.9g}" for name, value in values.items()]
+        lines += ["reset", "delete all", "stop when v(xdut.vap) > 2.4", tran,
+                  "let last = length(time) - 1", "if time[last] < 0.2199", "  delete all",
+                  "  stop when v(xdut.vap) < 0.6", "  resume", "end",
+                  "let last = length(time) - 1", "if time[last] < 0.2199", "  delete all",
+                  "  stop when v(xdut.vap) > 2.4", "  resume", "end",
+                  f"wrdata period_{number}.txt v(vdd) v(xdut.vap)", "destroy all"]
+    lines.append(".endc")
+    return re.sub(r"(?ms)^\.control\b.*?^\.endc\b", lambda _: "\n".join(lines), text)
 
 
 def period_rate(path):
@@ -228,21 +235,24 @@ def period_rate(path):
     return 1 / (rises[1] - rises[0])
 
 
-def simulate(deck_text, netlist_text, folder, result):
-    """One ngspice run in its own folder. Returns (rate in Hz, processor seconds)."""
+def simulate(deck_text, netlist_text, folder, periods=0):
+    """One ngspice process in its own folder. Returns ([rate in Hz], processor seconds).
+
+    With periods, the deck is a period deck of that many runs; otherwise it is the rate bench.
+    """
     folder = kit.run_folder(folder)
     (folder / "cell.spice").write_text(netlist_text)
     (folder / "run.sp").write_text(deck_text.replace(str(PLACEHOLDER), str(folder / "cell.spice")))
     try:
         seconds = floor.ngspice(folder)
-        if result == "period":
-            return period_rate(folder / "period.txt"), seconds
+        if periods:
+            return [period_rate(folder / f"period_{number}.txt") for number in range(periods)], seconds
         figures = waves.rate(waves.load(folder / "rate.txt", waves.MEASURES["rate"][1]))
     except (floor.FloorError, waves.WaveError) as error:
         raise BudgetError(str(error)) from None
     if not figures["rate_hz"]:
         raise BudgetError(f"{folder}: the rate bench saw no period")
-    return figures["rate_hz"], seconds
+    return [figures["rate_hz"]], seconds
 
 
 def parameters(values):
@@ -250,8 +260,11 @@ def parameters(values):
 
 
 def budget(cell, bench, extracted, schematic, table, corner, folder, jobs=None,
-           photocurrent_sigma=0.0, photodiode_sigma=0.0):
-    """The budget of one cell at one corner: every device's share, and f_pred from the rate bench itself."""
+           photocurrent_sigma=0.0, photodiode_sigma=0.0, only=None):
+    """The budget of one cell at one corner: every device's share, and f_pred from the rate bench itself.
+
+    only names the devices to move, for a partial budget; the netlist still carries every device's source.
+    """
     varied, photodiode = elements(extracted, schematic, cell)
     if photodiode_sigma and not photodiode:
         raise BudgetError(f"a photodiode sigma is stated, but the extracted {cell} has no photodiode")
@@ -261,32 +274,43 @@ def budget(cell, bench, extracted, schematic, table, corner, folder, jobs=None,
         sigmas["mm_photodiode"] = photodiode_sigma
     text = perturbed(extracted, cell, varied, photodiode)
     zero = {name: 0.0 for name in sigmas}
-    short = period_deck(bench, PLACEHOLDER, corner)
-    whole = floor.deck(bench, PLACEHOLDER, corner)
+    if only is not None:
+        varied = [element for element in varied if element.device in only]
+        if {element.device for element in varied} != set(only):
+            raise BudgetError(f"the extracted {cell} lacks {', '.join(sorted(set(only) - {element.device for element in varied}))}")
+        sigmas = {element.parameter: sigmas[element.parameter] for element in varied}
 
-    # Run the bench on the plain cell, then each parameter two sigmas either side
-    plans = {"nominal": (whole, subcircuit(extracted, cell) + "\n", "rate")}
-    for name, size in sigmas.items():
-        for sense, label in ((1, "up"), (-1, "down")):
-            plans[f"{name}_{label}"] = (short, parameters(zero | {name: sense * STEP_SIGMAS * size}) + text, "period")
-    with concurrent.futures.ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
-        futures = {key: pool.submit(simulate, deck_text, netlist, Path(folder) / key, result)
-                   for key, (deck_text, netlist, result) in plans.items()}
-        results = {}
+    # Move each parameter two sigmas either way, in batches of runs
+    moves = [(f"{name}_{label}", {name: sense * STEP_SIGMAS * size}) for name, size in sigmas.items()
+             for sense, label in ((1, "up"), (-1, "down"))]
+    workers = jobs or os.cpu_count()
+    batches = [moves[start:start + BATCH] for start in range(0, len(moves), BATCH)]
+    plans = {"nominal": (floor.deck(bench, PLACEHOLDER, corner), subcircuit(extracted, cell) + "\n", 0)}
+    for number, batch in enumerate(batches):
+        runs = [zero | values for _, values in batch]
+        plans[f"batch{number}"] = (period_deck(bench, PLACEHOLDER, corner, runs), parameters(zero) + text, len(batch))
+
+    # Run the bench itself on the plain cell for f_pred, beside the batches
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {key: pool.submit(simulate, deck_text, netlist, Path(folder) / key, periods)
+                   for key, (deck_text, netlist, periods) in plans.items()}
+        rates, seconds = {}, 0.0
         for key, future in futures.items():
             try:
-                results[key] = future.result()
+                found, spent = future.result()
             except (BudgetError, kit.KitError) as error:
-                raise BudgetError(f"{cell} at {corner}, run {key}: {error}") from None
+                names = ", ".join(label for label, _ in batches[int(key[5:])]) if key != "nominal" else key
+                raise BudgetError(f"{cell} at {corner}, {key} ({names}): {error}") from None
+            seconds += spent
+            labels = ["nominal"] if key == "nominal" else [label for label, _ in batches[int(key[5:])]]
+            rates |= dict(zip(labels, found))
 
     def slope(name):
-        up, down = results[f"{name}_up"][0], results[f"{name}_down"][0]
-        return (math.log(up) - math.log(down)) / (2 * STEP_SIGMAS * sigmas[name])
+        return (math.log(rates[f"{name}_up"]) - math.log(rates[f"{name}_down"])) / (2 * STEP_SIGMAS * sigmas[name])
 
     shares = [Share(element, sigmas[element.parameter], slope(element.parameter)) for element in varied]
     return Budget(cell, corner, shares, photocurrent_sigma, photodiode_sigma,
-                  slope("mm_photodiode") if photodiode else 0.0, results["nominal"][0],
-                  sum(seconds for _, seconds in results.values()), len(results))
+                  slope("mm_photodiode") if photodiode else 0.0, rates["nominal"], seconds, len(rates))
 
 
 def alone(text, cell, instance):
@@ -319,10 +343,10 @@ def sample_alone(bench, text, corner, seeds, folder, jobs=None):
     def one(seed):
         header = kit.header(corner, mismatch=True, seed=seed) + ".param mismatch_factor=0\n"
         deck_text = floor.deck(bench, PLACEHOLDER, corner, header)
-        return simulate(deck_text, text, Path(folder) / f"sample_{seed}", "rate")
+        return simulate(deck_text, text, Path(folder) / f"sample_{seed}")[0][0]
 
     with concurrent.futures.ThreadPoolExecutor(jobs or os.cpu_count()) as pool:
-        return [rate for rate, _ in pool.map(one, seeds)]
+        return list(pool.map(one, seeds))
 
 
 def report(found):

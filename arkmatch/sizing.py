@@ -28,6 +28,8 @@ class Device:
     kind: str
     w: float
     l: float
+    w_max: float = None
+    l_min: float = None
 
     def field(self, word):
         """A size that a netlist asks for: W and L, or a diode's AREA and PERIM (in um2 and um, as the kit's scale wants)."""
@@ -47,8 +49,12 @@ class Sizing:
         raise SizingError(f"{self.path}: {field}: {words}")
 
 
-def read(path):
-    """Read and check a sizing file. Every problem names the file and the field."""
+def read(path, plan=False):
+    """Read and check a sizing file, or with plan, the sizer's plan. Every problem names the file and the field.
+
+    A plan's device may add w_max and l_min: the sizer may widen it from w up to w_max, and shorten it from l down
+    to l_min.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -78,9 +84,10 @@ def read(path):
             raise SizingError(f"{path}: {where}: a device name is lower-case letters and digits")
         if not isinstance(entry, dict):
             raise SizingError(f"{path}: {where}: expected a table with kind, w and l")
-        extra = sorted(set(entry) - {"kind", "w", "l"})
+        fields = {"kind", "w", "l", "w_max", "l_min"} if plan else {"kind", "w", "l"}
+        extra = sorted(set(entry) - fields)
         if extra:
-            raise SizingError(f"{path}: {where}.{extra[0]}: not a field of a device (kind, w, l)")
+            raise SizingError(f"{path}: {where}.{extra[0]}: not a field of a device ({', '.join(sorted(fields))})")
         kind = entry.get("kind")
         if kind not in KINDS:
             raise SizingError(f"{path}: {where}.kind: expected one of {', '.join(KINDS)}, got {kind!r}")
@@ -90,7 +97,21 @@ def read(path):
                 raise SizingError(f"{path}: {where}.{field}: expected a number in um, got {value!r}")
             if not least <= value <= most:
                 raise SizingError(f"{path}: {where}.{field}: {value:g} um is outside {least:g} to {most:g} um for {kind}")
-        devices[name] = Device(name, kind, float(entry["w"]), float(entry["l"]))
+        w_max = entry.get("w_max")
+        if w_max is not None:
+            if kind not in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+                raise SizingError(f"{path}: {where}.w_max: only a transistor is widened by the sizer")
+            if isinstance(w_max, bool) or not isinstance(w_max, (int, float)) or not entry["w"] <= w_max <= KINDS[kind]["w"][1]:
+                raise SizingError(f"{path}: {where}.w_max: expected a width from w to {KINDS[kind]['w'][1]:g} um, got {w_max!r}")
+            w_max = float(w_max)
+        l_min = entry.get("l_min")
+        if l_min is not None:
+            if w_max is None:
+                raise SizingError(f"{path}: {where}.l_min: only a device with w_max is sized")
+            if isinstance(l_min, bool) or not isinstance(l_min, (int, float)) or not KINDS[kind]["l"][0] <= l_min <= entry["l"]:
+                raise SizingError(f"{path}: {where}.l_min: expected a length from {KINDS[kind]['l'][0]:g} um to l, got {l_min!r}")
+            l_min = float(l_min)
+        devices[name] = Device(name, kind, float(entry["w"]), float(entry["l"]), w_max, l_min)
     return Sizing(path, cell, devices)
 
 
@@ -116,6 +137,17 @@ def fill(text, sizing, source):
     unused = sorted(set(sizing.devices) - used)
     if unused:
         raise SizingError(f"{sizing.path}: device.{unused[0]}: sized, but {source} has no such device")
+    return filled
+
+
+def netlist(text, sizing, source):
+    """The schematic's netlist with the sizes filled in, its subcircuit named after the sizing's cell."""
+    filled = fill(text, sizing, source)
+    name = Path(source).stem
+    if sizing.cell != name:
+        filled, count = re.subn(rf"(?im)^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{sizing.cell}", filled)
+        if count != 1:
+            raise SizingError(f"{source}: expected one .subckt {name} to name {sizing.cell}")
     return filled
 
 

@@ -1,12 +1,12 @@
 Design review findings
 ======================
 
-*Design review of the architecture* lists fourteen findings: R1 to R9 from its first round, and R10 to R14 from its second round, after the first stage was current-limited. A second review of the plan raised four more cases (C1 to C4 below), all of which held. These tables give each one in the project's terms, with the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose block is not built yet names the open item that holds it.
+*Design review of the architecture* lists fourteen findings: R1 to R9 from its first round, and R10 to R14 from its second round, after the first stage was current-limited. A second review of the plan raised four more cases (C1 to C4 below), all of which held. These tables give each one in the project's terms, with the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose block is not built yet names the open item that holds it. Rows that cite Sign-off T, Sign-off R, Corners E or Load L give the figures of the hand sizing (ML 0.42/16 um, MRB 4.2/8 um) that came before ``arkmatch size`` chose the pixel's ML and MRB, and ``doc/pixel.rst`` gives the sized pixel's figures.
 
 Runs named below:
 
 * **Sign-off T**, **Sign-off R**, **Corners E**, **Load L**, **Probe S**, **Split X** and **Floor B** are described in ``doc/pixel.rst``: sign-off of the current-limited pixel as ``make test`` runs it, and of an earlier state of it, the extracted pixel at sf and fs, the rate with 10 fF on VM, the schematic probes made while sizing, the supply split by device, and the null-run floor.
-* **Sign-off P** is ``signoff run signoff/pixel.toml`` on the working tree that became this commit, with arkmatch's predictions. **MC-300** is ``make mc``'s 300-sample run of the rate rows at tt, ss and ff, described in ``doc/budget.rst``.
+* **Sign-off S** is ``signoff run signoff/pixel.toml`` on the working tree that became this commit, with the three sized cells and arkmatch's predictions, and **Sign-off P** the same at commit 51bc495, before the sizings. **MC-300** is ``make mc``'s 300-sample run of the three cells' rate decks at tt, ss and ff, and **MC-300 H** the same at commit 51bc495, both described in ``doc/budget.rst``.
 * **Probe Q** is the rate and reset benches at tt on the extracted pixel with Cm at a quarter (``tests/faults/cm_quarter.patch``), with the kit's photodiode replaced by a plain ngspice junction of the same saturation current and capacitance, and without the reset bench's rail stop. It is not a sign-off run. The same substitution on the nominal pixel read the same VM range to 0.1 mV and a rate 0.4 % higher (22.01 Hz against 21.92 Hz).
 
 First round
@@ -38,14 +38,14 @@ First round
      - Prediction rows judge the wrong cell, read stale predictions and mix in mean error
      - high
      - One rate deck for three cells, predictions copied unchanged under a fault, and a 10 % error in f_pred that lets a 31 % low prediction pass.
-     - The rate deck's post script is given its cell and reads ``build/predict/CELL/CORNER.toml``. ``make views`` writes the predictions from the committed sizing and the extracted cell, and it is the build of every fault that patches a sizing file or arkmatch, so each fault predicts again in its own copy. A prediction holds the SHA-256 of the sizing file and of the extracted cell, and the post script fails when either differs from the sizing file or from the cell in the run's ``cells.spice``. f_pred is the rate bench on that netlist at zero mismatch, and rate_prediction holds the Monte Carlo mean within 1 % of it: 1.0002 to 1.0003 over 60 samples in Sign-off P, 1.0004 to 1.0005 over 300 in MC-300. The decks ``rate_b`` and ``rate_c`` come with the second and third sizings (``unbuilt:cell:pixel_b``, ``unbuilt:cell:pixel_c``), and ``arkmatch size`` is in no build yet (``unbuilt:arkmatch:sizing``).
-     - ``tests/test_budget.py`` (a stale sizing, a stale netlist, a missing and a failed prediction, two cells in both orders, another cell's prediction), Sign-off P (rate_prediction, faults)
+     - The rate deck's post script is given its cell and reads ``build/predict/CELL/CORNER.toml``. ``make views`` writes the predictions from the committed sizing and the extracted cell, and it is the build of every fault that patches a sizing file or arkmatch, so each fault predicts again in its own copy. A prediction holds the SHA-256 of the sizing file and of the extracted cell, and the post script fails when either differs from the sizing file or from the cell in the run's ``cells.spice``. f_pred is the rate bench on that netlist at zero mismatch, and the rate_prediction rows hold the Monte Carlo mean within 1 % of it: 0.9990 to 1.0008 over 60 samples for the three cells in Sign-off S. Each cell has its own rate deck (``rate``, ``rate_b``, ``rate_c``) whose post script is given that cell. ``arkmatch size`` runs in ``make`` and ``make test`` but never in ``make views``, and writes into ``build/sizings/``, which sign-off's ``[[rebuilt]]`` compares with the committed sizings.
+     - ``tests/test_budget.py`` (a stale sizing, a stale netlist, a missing and a failed prediction, two cells in both orders, another cell's prediction), Sign-off S (rate_prediction rows, rebuilt, faults)
    * - R4
      - A 60-sample sigma has about 9 % sampling error against the 25 % prediction window
      - high
      - A perfect predictor fails one of nine checks about 12 % of the time.
-     - CI keeps 60 samples. ``make mc`` runs 300 at each corner and prints arkmatch's bias with its 95 % interval: 0.977 (0.905 to 1.062) at tt, ss and ff in MC-300, so the 60-sample checks miss by chance about as rarely as the finding's perfect predictor. Sign-off P read 1.092 to 1.095 over its 60 samples. drop_l moves the 300-sample ratio to 0.261 to 0.262, outside 0.66 to 1.69, and is caught. swap_w_l changes no prediction, and stands in ``signoff/pending``.
-     - MC-300, Sign-off P (faults), ``doc/budget.rst``
+     - CI keeps 60 samples. ``make mc`` runs 300 at each corner for the three cells and prints arkmatch's bias with its 95 % interval: 1.013 to 1.014 for pixel, 0.988 to 0.995 for pixel_b and 0.960 to 0.961 for pixel_c in MC-300, and 0.977 (0.905 to 1.062) at every corner on the hand sizing in MC-300 H. Sign-off S read 0.966 to 1.090 over its 60 samples. drop_l moves the 300-sample ratio to 0.297 to 0.298, outside 0.66 to 1.69, and is caught. swap_w_l changes no prediction, and stands in ``signoff/pending``.
+     - MC-300, MC-300 H, Sign-off S (faults), ``doc/budget.rst``
    * - R5
      - Photodiode dark current
      - medium

@@ -9,11 +9,15 @@ from VM, where Vdelay is the reset's overshoot past Vsw, and the rate is f = Iph
 
 Runs named below:
 
-* **Sign-off T** is ``make test`` on the working tree that became commit 7eb65a0: ``signoff run signoff/pixel.toml`` on the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, then the null-run floor.
+* **Sign-off S** is ``signoff run signoff/pixel.toml`` on the working tree that became this commit: the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, with ML and MRB as ``arkmatch size`` chose them (``doc/sizing.rst``).
+* **Corners F** is ``signoff sim`` of the rate, reset and handshake benches on the same extracted pixel with a scratch configuration that adds the sf and fs corners (27 C, 3.3 V) and a sigma/mean row over 60 samples at those two corners.
+* **Load M** is ``signoff sim signoff/pixel.toml rate --samples 0 --at cvm=10f`` on the same pixel: the rate bench with 10 fF more on VM.
+
+Runs on the hand sizing that came before, with ML at 0.42/16 um and MRB at 4.2/8 um:
+
+* **Sign-off T** is ``make test`` on the working tree that became commit 7eb65a0: ``signoff run signoff/pixel.toml`` at tt, ss and ff, 60 mismatch samples at each corner, then the null-run floor.
 * **Sign-off R** is the same on an earlier state of the work, with MP2 at 0.42/2 um, MN2 at 1/0.5 um and the first layout of the current-limited pixel.
-* **Sign-off P** is the same with arkmatch's predictions and the rows that judge them (P in the table), on the working tree of the budget's commit. Its other figures equal Sign-off T's. ``doc/budget.rst`` gives the budget behind them.
-* **Corners E** is ``signoff sim`` of the rate, reset and handshake benches on the extracted pixel with a scratch configuration that adds the sf and fs corners (27 C, 3.3 V) and a sigma/mean row over 60 samples at those two corners.
-* **Load L** is ``signoff sim signoff/pixel.toml rate --samples 0 --at cvm=10f``: the rate bench with 10 fF more on VM.
+* **Corners E** and **Load L** are Corners F and Load M on that sizing.
 * **Probe S** is a set of schematic probes made while sizing: ngspice decks of the pixel with the benches' periphery and bias, written by a script outside the project, with a series gate source on each transistor for the sensitivities, and a 0 V source in each supply branch to split the current. They are not sign-off.
 * **Split X** is the rate bench at tt on the extracted pixel with a 0 V source in each transistor's VDD connection, over one period. It is not sign-off.
 * **Floor A** and **Floor B** are ``python -m arkmatch.floor`` at tt: A on the pixel of commit 38730d4 (the plain first inverter) with that commit's rate bench, B on this pixel and bench, both extracted.
@@ -40,11 +44,11 @@ Devices
      - 0.42/16, 0.42/4
      - first stage; MN1's length raises Vsw
    * - ML
-     - 0.42/16
-     - limiter in series with MP1, about 1 nA from VB
+     - 0.74/16
+     - limiter in series with MP1, about 1 nA from VB; width from ``arkmatch size``
    * - MRB
-     - 4.2/8
-     - reset source from VB, about 3 nA
+     - 1.47/8
+     - reset source from VB, a few nA; width from ``arkmatch size``
    * - MRST, MLR
      - 0.42/1, 0.42/2
      - reset switch, and relative-reset cut-off gated by VAP
@@ -65,14 +69,14 @@ The architecture's probe sizing (ML 0.42/4, MRB 4.2/2, MN1 0.42/4, MP2 and MN2 1
 
 The kit's thick-oxide pfet model gives nearly the same subthreshold current whatever the width: at the bias's VB, a 0.42/16 um pfet carries 1.13 nA and a 4.2/16 um one 1.60 nA (Probe S). The reset current is therefore set by MRB's length, and a reset current of tens of nanoamperes would need a 1 to 2 um long MRB, with a larger threshold spread. MRB at 4.2/8 um gives about 3 nA, which keeps Vdelay near 0.14 V and the reset near 55 us. For the same reason the bench's bias diode is made of ten copies of ML's own size, which mirrors 1.04 nA into ML at every corner.
 
-With the limiter, Vdelay follows the thresholds of ML and MRB, which set the ratio of the reset current to the first stage's current. Probe S gave d ln f / dVth of -1.1 to -1.4 /V for ML and +1.2 to +1.6 /V for MRB, and under 0.02 /V for every other transistor. ML at 0.42/16 um and MRB at 4.2/8 um put sigma/mean at 0.71 to 0.82 % over the five corners, under the 1 % that this pixel keeps so that the other sizings have room.
+With the limiter, Vdelay follows the thresholds of ML and MRB, which set the ratio of the reset current to the first stage's current. Probe S gave d ln f / dVth of -1.1 to -1.4 /V for ML and +1.2 to +1.6 /V for MRB, and under 0.02 /V for every other transistor. The hand sizing, ML at 0.42/16 um and MRB at 4.2/8 um, put sigma/mean at 0.71 to 0.82 % over the five corners (Sign-off T, Corners E), but spent five times more gate area on MRB than on ML, although their sensitivities are alike. ``arkmatch size`` now chooses both widths for 0.75 % at the worst corner: ML at 0.74/16 um and MRB at 1.47/8 um, 23.6 um2 of gate against 40.3 um2 before (``doc/sizing.rst``). The narrower MRB carries a little less reset current and the wider ML a little more first-stage current, so Vdelay fell by 12 mV at tt and the rate rose by 2 %.
 
-Vsw sits where MN1 carries the limiter's current. At 0.42/4 um that was 0.54 V at sf, which left 0.10 V under VM's trough. MN1 at 0.42/16 um raised Vsw by about 90 mV, and the trough is now at least 0.21 V at every corner (Corners E).
+Vsw sits where MN1 carries the limiter's current. At 0.42/4 um that was 0.54 V at sf, which left 0.10 V under VM's trough. MN1 at 0.42/16 um raised Vsw by about 90 mV, and the trough is now at least 0.21 V at every corner (Sign-off S, Corners F).
 
 Figures
 -------
 
-All figures are on the extracted pixel, from Sign-off T unless another run is named.
+All figures are on the extracted pixel, from Sign-off S, and from Corners F at sf and fs.
 
 .. list-table::
    :header-rows: 1
@@ -85,109 +89,109 @@ All figures are on the extracted pixel, from Sign-off T unless another run is na
      - fs
      - Limit
    * - rate at 4 pA (Hz)
-     - 21.92
-     - 19.49
-     - 24.80
-     - 22.37 (E)
-     - 21.47 (E)
+     - 22.41
+     - 19.72
+     - 25.62
+     - 22.57
+     - 22.26
      - 10 to 60
    * - rate at 3 pA (Hz)
-     - 16.51
-     - 14.68
-     - 18.68
-     - 16.85 (E)
-     - 16.18 (E)
+     - 16.89
+     - 14.86
+     - 19.30
+     - 17.00
+     - 16.77
      - 10 to 60 (stretch)
    * - sigma/mean, 60 samples (%)
-     - 0.771
-     - 0.713
-     - 0.824
-     - 0.742 (E)
-     - 0.797 (E)
+     - 0.689
+     - 0.658
+     - 0.720
+     - 0.680
+     - 0.697
      - 2
    * - fpn_pred, arkmatch's prediction (%)
-     - 0.705 (P)
-     - 0.652 (P)
-     - 0.753 (P)
+     - 0.713
+     - 0.682
+     - 0.746
      -
      -
      - 2
    * - sigma of rate_dev, 60 samples
-     - 1.094 (P)
-     - 1.092 (P)
-     - 1.095 (P)
+     - 0.966
+     - 0.966
+     - 0.966
      -
      -
      - 0.8 to 1.3333
    * - mean of rate_ratio, 60 samples
-     - 1.0002 (P)
-     - 1.0002 (P)
-     - 1.0003 (P)
+     - 1.0000
+     - 1.0000
+     - 1.0000
      -
      -
      - 0.99 to 1.01
    * - VM lowest (V)
-     - 0.289
-     - 0.307
-     - 0.271
-     - 0.210 (E)
-     - 0.367 (E)
+     - 0.293
+     - 0.306
+     - 0.280
+     - 0.207
+     - 0.378
      - at least 0
    * - VM highest (V)
-     - 1.261
-     - 1.297
-     - 1.226
-     - 1.182 (E)
-     - 1.341 (E)
+     - 1.253
+     - 1.288
+     - 1.217
+     - 1.174
+     - 1.332
      - at most 3.3
    * - Vsw (V)
-     - 0.706
-     - 0.739
-     - 0.672
-     - 0.633 (E)
-     - 0.779 (E)
+     - 0.709
+     - 0.738
+     - 0.680
+     - 0.629
+     - 0.789
      -
    * - dVm, measured kick (V)
      - 0.419
      - 0.434
      - 0.403
-     - 0.425 (E)
-     - 0.413 (E)
+     - 0.425
+     - 0.413
      -
    * - Vdelay (V)
-     - 0.137
-     - 0.123
-     - 0.151
-     - 0.124 (E)
-     - 0.149 (E)
+     - 0.125
+     - 0.117
+     - 0.133
+     - 0.120
+     - 0.130
      -
    * - supply at 4 pA (nA)
-     - 1.43
+     - 1.51
      - 1.34
-     - 1.53
-     - 1.50 (E)
-     - 1.36 (E)
+     - 1.69
+     - 1.48
+     - 1.57
      - 5 (stretch)
    * - handshake cycles in order
      - 5
      - 4
      - 5
-     - 5 (E)
-     - 5 (E)
+     - 5
+     - 5
      - at least 3
 
-The bounding box is 24.26 x 19.45 um, 471.9 um2, against 625 um2. The photodiode's junction is 17.64 um2, of which 16.92 um2 is open, a fill factor of 3.59 %. With no photocurrent no event came in the rate bench's 220 ms window at any corner, so rate_dark reads 0, which means under about 9 Hz. The first reset came at 55 to 125 us in all 180 mismatch runs of Sign-off T. Load L moved the rate by -0.42 % (tt), -0.33 % (ss) and -0.53 % (ff) for 10 fF added on VM, which the readout's rate-shift budget uses. The measured kick includes the first stage's own coupling onto VM, so Vdelay here is the swing above Vsw that Cfb's step does not account for.
+The bounding box is 24.26 x 19.77 um, 479.6 um2, against 625 um2. The photodiode's junction is 17.64 um2, of which 16.92 um2 is open, a fill factor of 3.53 %. With no photocurrent no event came in the rate bench's 220 ms window at any corner, so rate_dark reads 0, which means under about 9 Hz. The first reset came at 72 to 165 us in all 180 mismatch runs of Sign-off S. Load M moved the rate by -0.38 % (tt), -0.31 % (ss) and -0.46 % (ff) for 10 fF added on VM, which the readout's rate-shift budget uses. The measured kick includes the first stage's own coupling onto VM, so Vdelay here is the swing above Vsw that Cfb's step does not account for.
 
 Hand checks
 -----------
 
-**Ctot and the rate.** At tt the charge per event is Iph / f = 4 pA / 21.92 Hz = 182.5 fC, and over the measured swing of 0.556 V that is Ctot = 328 fF. Adding up the parts gives about 330 fF: Cm 226.8 fF and Cfb 41.4 fF (the kit's MiM law with its plate growth), 27.4 fF of extracted wiring on VM, about 17 fF of photodiode and 14.5 fF of MN1's gate between 0.7 and 1.26 V (a 1 MHz AC probe of each device at tt), and a few femtofarads of MP1's gate and MLR's drain. dVm by hand is then 3.3 V * 41.4 fF / 330 fF = 0.41 V against the 0.42 V measured.
+**Ctot and the rate.** At tt the charge per event is Iph / f = 4 pA / 22.41 Hz = 178.5 fC, and over the measured swing of 0.543 V that is Ctot = 329 fF. Adding up the parts gives about 330 fF: Cm 226.8 fF and Cfb 41.4 fF (the kit's MiM law with its plate growth), 27.4 fF of extracted wiring on VM, about 17 fF of photodiode and 14.5 fF of MN1's gate between 0.7 and 1.26 V (a 1 MHz AC probe of each device at tt), and a few femtofarads of MP1's gate and MLR's drain. These parts were counted on the hand sizing's layout, whose VM wiring and devices on VM are the same. dVm by hand is then 3.3 V * 41.4 fF / 330 fF = 0.41 V against the 0.42 V measured.
 
-**Supply current.** The limiter carries the bias diode's 10 nA divided by its ten copies, 1.0 nA, while MN1 holds N1 low, which is the whole period but the event and the reset, about 55 us of 46 ms. By hand that is 1.0 nA, against the 1.43 nA measured at tt, a ratio of 1.43. The rest is the second inverter's crossover: Split X gave 1.035 nA in ML, 0.360 nA in MP2 and 0.024 nA in the other devices at tt.
+**Supply current.** This check was made on the hand sizing, where ML was a copy of the bias diode's 0.42/16 um unit. The limiter carries the bias diode's 10 nA divided by its ten copies, 1.0 nA, while MN1 holds N1 low, which is the whole period but the event and the reset, about 55 us of 46 ms. By hand that is 1.0 nA, against the 1.43 nA measured at tt in Sign-off T, a ratio of 1.43. The rest is the second inverter's crossover: Split X gave 1.035 nA in ML, 0.360 nA in MP2 and 0.024 nA in the other devices at tt. The sized ML is 0.74 um wide, and the kit's pfet carries a little more current when wider (1.13 nA at 0.42/16 um and 1.60 nA at 4.2/16 um at the same VB in Probe S), so Sign-off S measured 1.51 nA at tt.
 
-**Fill factor.** The junction is 4.2 x 4.2 um = 17.64 um2. The contact row's local interconnect covers a strip 0.17 um wide along 4.16 um of one edge, 0.707 um2, and its tab covers 0.06 x 0.17 um = 0.010 um2 more, so 16.92 um2 is open. Over the 471.9 um2 bounding box that is a fill factor of 3.59 %. A KLayout count of the GDS (junction less every layer from local interconnect to capm over it) gave 16.92 um2 open of 17.64 um2.
+**Fill factor.** The junction is 4.2 x 4.2 um = 17.64 um2. The contact row's local interconnect covers a strip 0.17 um wide along 4.16 um of one edge, 0.707 um2, and its tab covers 0.06 x 0.17 um = 0.010 um2 more, so 16.92 um2 is open. Over the 479.6 um2 bounding box that is a fill factor of 3.53 %. A KLayout count of the hand sizing's GDS (junction less every layer from local interconnect to capm over it) gave 16.92 um2 open of 17.64 um2, and the generator draws the photodiode and its contact row the same for every sizing.
 
-**Load on VM.** Adding C to Ctot adds C * Vdelay to Q, and the slower reset ramp lowers Vdelay by about n UT * C / Ctot, so d ln f is about -C (Vdelay - n UT) / Q. With n UT near 40 mV that is -10 fF * 0.097 V / 182.5 fC = -0.53 % at tt, against -0.42 % in Load L.
+**Load on VM.** Adding C to Ctot adds C * Vdelay to Q, and the slower reset ramp lowers Vdelay by about n UT * C / Ctot, so d ln f is about -C (Vdelay - n UT) / Q. With n UT near 40 mV that is -10 fF * 0.097 V / 182.5 fC = -0.53 % at tt, against -0.42 % in Load L, on the hand sizing. On the sized pixel the same sum gives -10 fF * 0.085 V / 178.5 fC = -0.48 %, against -0.38 % in Load M.
 
 Numerical floor
 ---------------
@@ -208,7 +212,7 @@ Numerical floor
      - 0.19 % (commit 38730d4)
      - 2.1 to 3.3 s
    * - Floor B
-     - this pixel, abstol 1e-15, trtol 1, 300 us step limit, stop at the third rise
+     - the hand sizing, abstol 1e-15, trtol 1, 300 us step limit, stop at the third rise
      - 16
      - 0.00009 %
      - 0.713 % (Sign-off T)

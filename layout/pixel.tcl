@@ -1,19 +1,29 @@
 # Event pixel layout
 
+# Name the cell, pixel unless CELL names one of its other sizings, and the build
+# folder, which BUILD moves for arkmatch size's trial sizings
+set cell [expr {[info exists env(CELL)] ? $env(CELL) : "pixel"}]
+set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
+
 # Remove the old GDS
 # A run that stops part way then leaves no GDS, because Magic exits with status 0
 # after a script error.
-set gds build/gds/pixel.gds
+set gds $build/gds/$cell.gds
 file delete $gds
 
 # Read the sizes
-set sizes build/views/pixel_sizes.tcl
+set sizes $build/views/${cell}_sizes.tcl
 if {![file readable $sizes]} {
-    puts stderr "pixel.tcl: can't read $sizes (make views writes it from sizings/pixel.toml)"
+    puts stderr "pixel.tcl: can't read $sizes (make views writes it from sizings/$cell.toml)"
     exit 1
 }
+set wanted $cell
 if {[catch {source $sizes} message]} {
     puts stderr "pixel.tcl: $sizes: $message"
+    exit 1
+}
+if {$cell ne $wanted} {
+    puts stderr "pixel.tcl: $sizes sizes cell $cell, not $wanted"
     exit 1
 }
 
@@ -45,7 +55,7 @@ foreach {kind devices} {
 }
 
 # Start the cell
-cellname rename (UNNAMED) pixel
+cellname rename (UNNAMED) $cell
 units microns
 puts "pixel.tcl: drawing [size cm w] um Cm, [size mn1 l] um MN1 and [size ml l] um ML"
 

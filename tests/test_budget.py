@@ -288,3 +288,18 @@ def test_photodiode_is_stretched_only_when_stated():
     assert "XD1 VSS VM sky130_fd_pr__diode_pw2nd_05v5 perim={16.8*(1+mm_photodiode)} area={17.64*(1+mm_photodiode)}" in \
         budget.perturbed(text, "pixel", varied, photodiode)
     assert "perim=16.8 area=17.64" in budget.perturbed(text, "pixel", varied)
+
+
+def test_a_partial_budget_of_a_missing_device_fails(tmp_path):
+    print("only=['mq'] names no device of the stand-in")
+    with pytest.raises(budget.BudgetError, match="lacks mq"):
+        budget.budget("pixel", BENCH, NFET_MIRROR, NFET_MIRROR, TABLE, "tt", tmp_path, only=["mq"])
+
+
+def test_a_partial_budget_moves_only_the_named_device(tmp_path, monkeypatch):
+    print("only=['ms'] runs the output device alone, two runs and the nominal")
+    monkeypatch.chdir(ROOT)
+    found = budget.budget("pixel", BENCH, NFET_MIRROR, NFET_MIRROR, TABLE, "tt", tmp_path, jobs=2, only=["ms"])
+    assert [share.element.device for share in found.shares] == ["ms"]
+    assert found.runs == 3
+    assert found.shares[0].sensitivity < 0

@@ -27,7 +27,7 @@ The first stage is current-limited, so that the pixel draws 1.3 to 1.5 nA instea
 
 The requests are open-drain pull-downs. Their pull-ups, the acknowledge delays and the bias belong to the row and column periphery, which the benches model. The bias is a diode of ten pfets of the limiter's size (0.42/16 um) fed with 10 nA from the periphery's supply, so that each limiter carries about 1 nA and the pixel's supply current is its own.
 
-Every device size comes from `sizings/pixel.toml`. The schematic `xschem/pixel.sch` carries tokens such as `SZ_MN1_W` in place of sizes, and `python -m arkmatch views` fills them in for the netlist and writes the same sizes as a Tcl array for the layout generator `layout/pixel.tcl`. A missing or garbled sizing file stops the build with the file and the field named.
+Every device size comes from the cell's sizing file, `sizings/pixel.toml` for the pixel. The schematic `xschem/pixel.sch` carries tokens such as `SZ_MN1_W` in place of sizes, and `python -m arkmatch views` fills them in for the netlist and writes the same sizes as a Tcl array for the layout generator `layout/pixel.tcl`. A missing or garbled sizing file stops the build with the file and the field named.
 
 ## Set-up
 
@@ -35,10 +35,10 @@ Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages into `.venv`, then builds the views (netlists of the schematic and benches, the layout, its extracted netlist and arkmatch's predictions), fits the mismatch coefficients and prints the fixed-pattern-noise budget |
-| `make test` | does the same, runs the unit tests, runs `signoff run signoff/pixel.toml`, measures the rate bench's numerical floor and prints `signoff/pending` |
+| `make` | installs the Python packages into `.venv`, then builds the views of the three pixel cells (netlists of the schematic and benches, the layouts, their extracted netlists and arkmatch's predictions), fits the mismatch coefficients, sizes the three cells into `build/sizings/` and prints the fixed-pattern-noise budgets |
+| `make test` | does the same but for the budget printout, runs the unit tests, runs `signoff run signoff/pixel.toml`, measures the rate bench's numerical floor and prints `signoff/pending` |
 
-Three more targets are run outside CI. `make mc` runs the rate rows with 300 mismatch samples at each corner and prints arkmatch's bias against them, `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` measures the numerical floor on its own, against the figures of the last `make test`.
+Three more targets are run outside CI. `make mc` runs the rate rows of the three cells with 300 mismatch samples at each corner and prints arkmatch's bias against them, `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` measures the numerical floor on its own, against the figures of the last `make test`.
 
 `make` needs Python 3.11 as `python3.11` (or `make BASE_PYTHON=...`) and creates `.venv` with numpy, scipy, pandas, spicelib and pytest. `.ci/run` finds Python 3.11, installs the system packages it needs and calls `make test`. Both run with an empty HOME, since xschem is given a folder of its own under `build/`.
 
@@ -86,16 +86,28 @@ The coefficients are written to `mismatch/pelgrom.toml`, which is generated and 
 
 The rate bench's post script is told its cell and prints `rate_ratio` (rate over f_pred), `rate_dev` ((rate - f_pred) / (f_pred * fpn_pred)) and `fpn_pred` for each run, and it fails when the prediction is missing, or stale against the sizing file or the netlist that sign-off simulated. The rows fpn_predicted, fpn_prediction and rate_prediction judge these figures. For the pixel, fpn_pred is 0.65 to 0.75 % over tt, ss and ff, ML and MRB carry almost all of it, and 300 Monte Carlo samples measured 0.977 times the prediction at every corner. [doc/budget.rst](doc/budget.rst) gives the method, the shares, the bias, the hand check and the cost.
 
+## Sizing to a target
+
+`python -m arkmatch size --cell CELL --target X` widens ML and MRB, which carry almost all of the budget, so that the predicted sigma/mean at the worst corner is at most X percent with the least gate area, and shortens both together once both are at their least width. It starts from `sizings/plan.toml`, draws, extracts and budgets each trial, checks the rate and VM at every corner, and writes `build/sizings/CELL.toml`. The committed sizings are its output, and sign-off compares them with the rebuilt copies. The same schematic, layout generator and benches serve the three cells, and the decks `benches/rate_b.spice`, `reset_b.spice`, `rate_c.spice` and `reset_c.spice` are the nominal ones with the cell's name put in by the Makefile.
+
+| Cell | Target | ML | MRB | Predicted at ff | Cell |
+|---|---|---|---|---|---|
+| pixel | 0.75 % | 0.74 / 16 um | 1.47 / 8 um | 0.746 % | 479.6 um2 |
+| pixel_b | 0.38 % | 3.93 / 16 um | 7.77 / 8 um | 0.378 % | 593.2 um2 |
+| pixel_c | 1.6 % | 0.42 / 8.65 um | 0.42 / 4.33 um | 1.584 % | 455.9 um2 |
+
+[doc/sizing.rst](doc/sizing.rst) gives the method, each sizing's predicted and measured sigma/mean at every corner, and the comparison with a grid search.
+
 ## Layout
 
-`layout/pixel.tcl` draws the pixel in Magic with the kit's transistor and MiM generators, from the same sizes as the netlist, and writes `build/gds/pixel.gds`. No GDS is committed. The photodiode is drawn by the generator itself, with one contact row along the edge that faces MLR and no local interconnect, contact or metal over the rest of the junction, and a closed ring of substrate tap tied to VSS surrounds it and MLR, the two diffusions of VM. The capacitors sit over the transistors and clear of the photodiode.
+`layout/pixel.tcl` draws each pixel cell in Magic with the kit's transistor and MiM generators, from the same sizes as the netlist, and writes `build/gds/CELL.gds` (the environment variable CELL names the cell, `pixel` by default). No GDS is committed. The photodiode is drawn by the generator itself, with one contact row along the edge that faces MLR and no local interconnect, contact or metal over the rest of the junction, and a closed ring of substrate tap tied to VSS surrounds it and MLR, the two diffusions of VM. The capacitors sit over the transistors and clear of the photodiode.
 
-| Figure | Value |
+| Figure of the pixel | Value |
 |---|---|
-| bounding box | 24.26 x 19.45 um, 471.9 um2 |
+| bounding box | 24.26 x 19.77 um, 479.6 um2 |
 | photodiode junction | 4.2 x 4.2 um, 17.64 um2, extracted as `diode_pw2nd_05v5` with its area and perimeter |
 | open junction area | 16.92 um2 (0.72 um2 lies under the contact row) |
-| fill factor | 3.59 % (open junction area over the bounding box) |
+| fill factor | 3.53 % (open junction area over the bounding box) |
 
 ## Folders
 
@@ -105,8 +117,8 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 | `mismatch/` | the fitted mismatch coefficients, generated by `make fit` |
 | `xschem/` | schematic and symbol of the pixel |
 | `benches/` | testbench schematics, the periphery with its bias, and the ngspice decks that sign-off runs |
-| `sizings/` | the sizing of each pixel cell |
+| `sizings/` | the sizer's plan, and the sizing of each pixel cell that `arkmatch size` wrote |
 | `layout/` | Magic Tcl generators |
 | `signoff/` | `pixel.toml`, the locked `pixel.limits.toml` and `pending` |
-| `doc/` | the pixel's design and figures, the mismatch coefficients, the fixed-pattern-noise budget, and the design review table |
+| `doc/` | the pixel's design and figures, the mismatch coefficients, the fixed-pattern-noise budget, sizing to a target, and the design review table |
 | `tests/` | pytest tests, `cases/`, `fixtures/` and `faults/` (planted patches) |
