@@ -14,7 +14,7 @@ Sensitivities
 
 The sensitivities come from short nominal transients of the extracted cell at the corner in question, by central differences. arkmatch writes the extracted cell once with a source in series with every transistor's gate and every MiM capacitor's width stretched by a parameter, and each run changes only the parameters' values. Inserting sources one at a time would change the netlist's topology between runs, which moved the first landed pixel's rate by 0.065 %. A positive value raises the magnitude of a transistor's threshold (the source lowers an nfet's gate and raises a pfet's) or grows a capacitor by that fraction, with the kit's edge growth counted. Each device is moved by two of its own sigmas either way, so that every difference stands well above the rate bench's null-run floor, about 1e-6 of the rate.
 
-A transient is the rate bench with its stop chain cut at the second rise of VAP: one whole period, from the end of the first reset to the end of the second. Its tran line and options are the bench's own. At tt a period from rise to rise matched the bench's period from fall to fall to 2e-7 of its length, and a run took about a third less time (1.06 s against 1.55 s). f_pred is the rate bench itself on the plain extracted netlist, the run that sign-off makes at zero mismatch. A corner takes 43 runs: f_pred and two for each of the 19 transistors and 2 capacitors. The differences run six to an ngspice process, each run setting its values with ``alterparam`` and ``reset``, which spares the kit's start-up of about 0.5 s a run. Four runs of ML and MRB read the same rates in one process as in four, to 5e-7.
+A transient is the rate bench with its stop chain cut at the second rise of VAP: one whole period, from the end of the first reset to the end of the second. Its tran line and options are the bench's own. On the hand sizing at tt, a period from rise to rise matched the bench's period from fall to fall to 2e-7 of its length, and a run took about a third less time (1.06 s against 1.55 s). f_pred is the rate bench itself on the plain extracted netlist, the run that sign-off makes at zero mismatch. A corner takes 43 runs: f_pred and two for each of the 19 transistors and 2 capacitors. The differences run six to an ngspice process, each run setting its values with ``alterparam`` and ``reset``, which spares the kit's start-up of about 0.5 s a run. Four runs of ML and MRB on the hand sizing read the same rates in one process as in four, to 5e-7.
 
 Commands
 --------
@@ -31,7 +31,7 @@ Commands
    * - ``python -m arkmatch alone --cell pixel --device ml``
      - runs the rate bench over 300 mismatch samples in which only that device varies, and sets the result beside its share
    * - ``make mc``
-     - runs the rate rows with 300 samples at each corner (``signoff sim``) and prints arkmatch's bias with its 95 % interval
+     - runs the rate decks of the three cells with 300 samples at each corner (``signoff sim``) and prints arkmatch's bias with its 95 % interval
 
 The rate deck's post script is given its cell (``--cell pixel``). For each run at the prediction's photocurrent it reads the prediction of the run's corner and prints
 
@@ -46,7 +46,7 @@ Runs named below:
 * **Alone MRB** is ``python -m arkmatch alone --cell pixel --device mrb --samples 300 --corner tt``, seeds 1 to 300, and **Alone ML** the same for ML.
 * **Sign-off S** is ``signoff run signoff/pixel.toml`` on the same tree, faults included.
 * **Cost C** is ``arkmatch predict --cell pixel --corner tt`` and ``signoff sim signoff/pixel.toml rate --corner tt --samples 60``, each timed with ``/usr/bin/time`` on an otherwise idle 8-core machine.
-* **MC-300 H** is the same as MC-300 on the hand sizing that came before (ML 0.42/16 um, MRB 4.2/8 um), at commit 51bc495.
+* **MC-300 H** is ``make mc`` at commit 51bc495, on the pixel alone, with the hand sizing that came before (ML 0.42/16 um, MRB 4.2/8 um).
 
 The budget of the pixel
 -----------------------

@@ -20,7 +20,7 @@ Runs on the hand sizing that came before, with ML at 0.42/16 um and MRB at 4.2/8
 * **Corners E** and **Load L** are Corners F and Load M on that sizing.
 * **Probe S** is a set of schematic probes made while sizing: ngspice decks of the pixel with the benches' periphery and bias, written by a script outside the project, with a series gate source on each transistor for the sensitivities, and a 0 V source in each supply branch to split the current. They are not sign-off.
 * **Split X** is the rate bench at tt on the extracted pixel with a 0 V source in each transistor's VDD connection, over one period. It is not sign-off.
-* **Floor A** and **Floor B** are ``python -m arkmatch.floor`` at tt: A on the pixel of commit 38730d4 (the plain first inverter) with that commit's rate bench, B on this pixel and bench, both extracted.
+* **Floor A**, **Floor B** and **Floor C** are ``python -m arkmatch.floor`` at tt on the extracted pixel: A on the pixel of commit 38730d4 (the plain first inverter) with that commit's rate bench, B on the hand sizing with this bench, and C on this pixel and bench, the check that ``make test`` ran in CI on this commit.
 
 Devices
 -------
@@ -217,5 +217,11 @@ Numerical floor
      - 0.00009 %
      - 0.713 % (Sign-off T)
      - 1.9 to 2.7 s, mean 2.2 s
+   * - Floor C
+     - the sized pixel, the same bench
+     - 16
+     - 0.00008 %
+     - 0.658 % (CI)
+     - 1.99 to 2.54 s, mean 2.29 s
 
-Floor A was measured with the same tool, so its null runs differ from the architecture's 16 runs (0.075 %) in the gates chosen, and it found a floor 13 times lower. On the schematic of this pixel, Probe S gave 13 % with ngspice's default abstol and trtol, 0.0008 % with abstol 1e-15, 0.02 % with the stop at the third rise but default trtol, and 0.00001 % with trtol 1 as well, which is why the bench keeps all three. The machine was shared with other runs during both floors, so the times are upper bounds for one thread. Floor B's mean of 2.2 s is a little over the 2 s a run that the budget allows.
+Floor A was measured with the same tool, so its null runs differ from the architecture's 16 runs (0.075 %) in the gates chosen, and it found a floor 13 times lower. On the schematic of this pixel, Probe S gave 13 % with ngspice's default abstol and trtol, 0.0008 % with abstol 1e-15, 0.02 % with the stop at the third rise but default trtol, and 0.00001 % with trtol 1 as well, which is why the bench keeps all three. The machine was shared with other runs during every floor, so the times are upper bounds for one thread. The means of 2.2 and 2.29 s are a little over the 2 s a run that the budget allows.

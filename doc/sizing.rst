@@ -72,7 +72,7 @@ The three sizings
      - 23.44 x 19.45, 455.9 um2
      - 22.33
 
-The cell sizes are the bounding boxes of the GDS. pixel_c reached its target by shortening both lengths, so it draws more current: 2.07 to 2.29 nA at 4 pA over tt, ss and ff, against 1.34 to 1.69 nA for pixel and 1.50 to 2.00 nA for pixel_b (``idd_na`` of the rate decks in Sign-off S). The supply row (a stretch row, at most 5 nA) holds the nominal pixel alone.
+The cell sizes are the bounding boxes of the GDS. pixel_c reached its target by shortening both lengths, so it draws more current: 2.07 to 2.29 nA at 4 pA over tt, ss and ff, against 1.34 to 1.69 nA for pixel and 1.50 to 2.01 nA for pixel_b (``idd_na`` of the rate decks in Sign-off S). The supply row (a stretch row, at most 5 nA) holds the nominal pixel alone.
 
 The prediction is arkmatch's on the extracted cell (``make views``), the 60-sample figure is sign-off's Monte Carlo (Sign-off S, sigma of rate_dev times fpn_pred over the mean of rate_ratio), and the bias is MC-300 S's 300-sample sigma/mean over the prediction.
 

@@ -56,9 +56,9 @@ spicelib runs ngspice and reads its raw files in the unit-device Monte Carlo. Th
 
 ## Sign-off
 
-`signoff run signoff/pixel.toml` judges the pixel against `signoff/pixel.limits.toml`, the locked specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
+`signoff run signoff/pixel.toml` judges the three pixel cells against `signoff/pixel.limits.toml`, the locked specification, and against rows of the project's own that hold pixel_b and pixel_c to a rate at 4 pA of 10 to 60 Hz and VM inside the rails. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
 
-The benches are `benches/rate`, `benches/reset` and `benches/handshake`. Each deck simulates the pixel with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`.
+The benches are `benches/rate`, `benches/reset` and `benches/handshake`, with `rate_b`, `reset_b`, `rate_c` and `reset_c` for the other two cells. Each deck simulates its cell with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`.
 
 | Bench | Figures |
 |---|---|
