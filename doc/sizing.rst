@@ -6,7 +6,7 @@ Sizing to a target
 How it sizes
 ------------
 
-The sizer starts from ``sizings/plan.toml``, which holds every device of the pixel at its least size, and marks the devices it may size. These are ML and MRB, which carry more than 98 % of the variance of the budget (``doc/budget.rst``):
+The sizer starts from ``sizings/plan.toml``, which holds every device of the pixel at its least size, and marks the devices it may size. These are ML and MRB, which carry 98.5 to 98.8 % of the variance of the pixel's budget over tt, ss and ff, 94.5 to 95.6 % of pixel_b's and 99.6 to 99.7 % of pixel_c's (Predict V in ``doc/budget.rst``):
 
 .. list-table::
    :header-rows: 1
