@@ -21,7 +21,7 @@ The sizer starts from ``sizings/plan.toml``, which holds every device of the pix
      - 0.42 to 8.5 um
      - 8 um, shortened to no less than 2 um
 
-The lengths set the currents, because the kit's subthreshold pfet current goes as 1/L and changes little with W, and the ratio of MRB's current to ML's sets Vdelay. The sizer therefore widens the two devices at their lengths, and only once both are at their least width does it shorten both lengths by one factor, which keeps the ratio. The largest widths keep the cell inside the 625 um2 of the floorplan. Widening the other transistors of the event threshold would move Vsw and the inverters' currents for shares under 0.02 %, and the capacitors set the rate and the headroom, so they stay at the plan's sizes.
+The lengths set the currents, because the kit's subthreshold pfet current goes as 1/L and changes little with W, and the ratio of MRB's current to ML's sets Vdelay. The sizer therefore widens the two devices at their lengths, and only once both are at their least width does it shorten both lengths by one factor, which keeps the ratio. At both largest widths Magic's bounding box of the cell was 24.26 x 25.24 um, 612 um2, inside the floorplan's 625 um2 though 0.24 um taller than 25 um. Widening the other transistors of the event threshold would move Vsw and the inverters' currents for shares under 0.02 %, and the capacitors set the rate and the headroom, so they stay at the plan's sizes.
 
 1. The plan at its least sizes is drawn with ``layout/pixel.tcl``, extracted with ``signoff extract`` in a build folder of the sizer's own, and budgeted at tt, ss and ff. The corner with the largest sigma/mean (ff for every cell so far) is the one the target applies to.
 2. Each sized device gets a weight, its largest |d ln f / dVth| over the corners times its Pelgrom coefficient. Minimising the gate area sum(W L) under sum(weight^2 / (W L)) <= target^2 gives gate areas in proportion to the weights (the closed form). One scale, found by bisection, sets every area, and the widths are rounded up to 0.01 um inside their bounds.
