@@ -19,6 +19,9 @@ SIZE = re.compile(r"(?i)^(w|l|area|perim)=([-+.\deE]+)$")
 # Each difference moves one device by this many of its own sigmas, well above the bench's null-run floor
 STEP_SIGMAS = 2.0
 
+# A drawn size may differ from the schematic's by the generators' rounding to the layout grid, in um
+TOLERANCE = 0.011
+
 # Runs of one ngspice process. The batches are the same on any machine, so a budget is too.
 BATCH = 6
 
@@ -135,12 +138,16 @@ def instances(text):
     return found
 
 
-def signature(nets, model, sizes):
-    """What ties an extracted device to its schematic one: model, size, gate and the other nets as a set."""
-    size = (round(sizes.get("w", 0), 4), round(sizes.get("l", 0), 4))
+def signature(nets, model):
+    """What ties an extracted device to its schematic one, but for its size: model, gate and the other nets."""
     if MOS.match(model):
-        return model, size, nets[1], frozenset((nets[0], nets[2]))
-    return model, size, frozenset(nets)
+        return model, nets[1], frozenset((nets[0], nets[2]))
+    return model, frozenset(nets)
+
+
+def same_size(one, other):
+    """Whether two sizes agree within the layout grid, on which the generators round a drawn size."""
+    return all(abs(one.get(key, 0) - other.get(key, 0)) <= TOLERANCE for key in ("w", "l"))
 
 
 def elements(extracted, schematic, cell):
@@ -151,7 +158,7 @@ def elements(extracted, schematic, cell):
     named = {}
     for name, nets, model, sizes in instances(subcircuit(schematic, cell)):
         if MOS.match(model) or MIM.match(model):
-            named.setdefault(signature(nets, model, sizes), []).append(name[1:].lower())
+            named.setdefault(signature(nets, model), []).append((name[1:].lower(), sizes))
     found, photodiode = [], None
     for name, nets, model, sizes in instances(subcircuit(extracted, cell)):
         if PHOTODIODE.match(model):
@@ -162,7 +169,7 @@ def elements(extracted, schematic, cell):
             continue
         if "w" not in sizes or "l" not in sizes:
             raise BudgetError(f"{name}: no w and l on the extracted {model}")
-        devices = named.get(signature(nets, model, sizes), [])
+        devices = [device for device, drawn in named.get(signature(nets, model), []) if same_size(sizes, drawn)]
         if len(devices) != 1:
             what = "no" if not devices else f"{len(devices)} ({', '.join(devices)})"
             raise BudgetError(f"{name} ({model} {sizes['w']:g}/{sizes['l']:g} on {' '.join(nets)}): {what} schematic devices match")
@@ -285,24 +292,27 @@ def budget(cell, bench, extracted, schematic, table, corner, folder, jobs=None,
              for sense, label in ((1, "up"), (-1, "down"))]
     workers = jobs or os.cpu_count()
     batches = [moves[start:start + BATCH] for start in range(0, len(moves), BATCH)]
-    plans = {"nominal": (floor.deck(bench, PLACEHOLDER, corner), subcircuit(extracted, cell) + "\n", 0)}
-    for number, batch in enumerate(batches):
-        runs = [zero | values for _, values in batch]
-        plans[f"batch{number}"] = (period_deck(bench, PLACEHOLDER, corner, runs), parameters(zero) + text, len(batch))
 
-    # Run the bench itself on the plain cell for f_pred, beside the batches
+    # Run the bench itself on the plain cell for f_pred first, so that a cell that can't run stops at once
+    try:
+        found, seconds = simulate(floor.deck(bench, PLACEHOLDER, corner), subcircuit(extracted, cell) + "\n", Path(folder) / "nominal")
+    except (BudgetError, kit.KitError) as error:
+        raise BudgetError(f"{cell} at {corner}, nominal: {error}") from None
+    rates = {"nominal": found[0]}
+
+    # Run the batches
+    plans = {f"batch{number}": (period_deck(bench, PLACEHOLDER, corner, [zero | values for _, values in batch]),
+                                parameters(zero) + text, len(batch)) for number, batch in enumerate(batches)}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {key: pool.submit(simulate, deck_text, netlist, Path(folder) / key, periods)
                    for key, (deck_text, netlist, periods) in plans.items()}
-        rates, seconds = {}, 0.0
         for key, future in futures.items():
+            labels = [label for label, _ in batches[int(key[5:])]]
             try:
                 found, spent = future.result()
             except (BudgetError, kit.KitError) as error:
-                names = ", ".join(label for label, _ in batches[int(key[5:])]) if key != "nominal" else key
-                raise BudgetError(f"{cell} at {corner}, {key} ({names}): {error}") from None
+                raise BudgetError(f"{cell} at {corner}, {key} ({', '.join(labels)}): {error}") from None
             seconds += spent
-            labels = ["nominal"] if key == "nominal" else [label for label, _ in batches[int(key[5:])]]
             rates |= dict(zip(labels, found))
 
     def slope(name):

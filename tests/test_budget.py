@@ -303,3 +303,16 @@ def test_a_partial_budget_moves_only_the_named_device(tmp_path, monkeypatch):
     assert [share.element.device for share in found.shares] == ["ms"]
     assert found.runs == 3
     assert found.shares[0].sensitivity < 0
+
+
+@pytest.mark.parametrize("drawn, matches", [("5.18", True), ("5.17", True), ("5.19", False), ("5.16", False)])
+def test_drawn_sizes_match_within_the_layout_grid(drawn, matches):
+    print(f"a MiM drawn {drawn} um wide against a schematic's 5.175 um")
+    schematic = NFET_MIRROR.replace("Cn n VSS 45p", "XCN n VSS sky130_fd_pr__cap_mim_m3_1 W=5.175 L=5.175 MF=1 m=1")
+    extracted = NFET_MIRROR.replace("Cn n VSS 45p", f"XCN n VSS sky130_fd_pr__cap_mim_m3_1 w={drawn} l=5.175")
+    if matches:
+        varied, _ = budget.elements(extracted, schematic, "pixel")
+        assert "cn" in [element.device for element in varied]
+    else:
+        with pytest.raises(budget.BudgetError, match="no schematic devices match"):
+            budget.elements(extracted, schematic, "pixel")
