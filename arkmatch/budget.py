@@ -4,12 +4,11 @@ import concurrent.futures
 import math
 import os
 import re
-import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import floor, kit, waves
-from .prediction import positive, subcircuit
+from .prediction import positive, read_toml, subcircuit
 
 MOS = re.compile(r"^sky130_fd_pr__([np]fet_\w+)$")
 MIM = re.compile(r"^sky130_fd_pr__(cap_mim_m3_1)$")
@@ -79,7 +78,6 @@ class Budget:
     f_pred: float = 0.0
     core_seconds: float = 0.0
     runs: int = 0
-    notes: list = field(default_factory=list)
 
     def term(self, name):
         return math.sqrt(sum(share.share ** 2 for share in self.shares if share.element.term == name))
@@ -101,12 +99,7 @@ class Budget:
 
 def coefficients(path):
     """{kind: single-device coefficient in SI (V um, or a fraction um)} from a coefficient file."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise BudgetError(f"{path}: can't read the coefficients ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BudgetError(f"{path}: not valid TOML: {error}") from None
+    table = read_toml(path, BudgetError, "can't read the coefficients")
     found = {}
     for kind, (key, unit) in COEFFICIENT.items():
         value = table.get(kind, {}).get(key) if isinstance(table.get(kind), dict) else None

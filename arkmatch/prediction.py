@@ -20,6 +20,16 @@ def positive(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
+def read_toml(path, error, missing):
+    """A TOML file as a table; a missing or garbled file raises error, the first with the words missing."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as problem:
+        raise error(f"{path}: {missing} ({problem.strerror})") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML: {problem}") from None
+
+
 def sha256(text):
     return hashlib.sha256(text.encode()).hexdigest()
 
@@ -86,12 +96,7 @@ def write_error(path, cell, corner, message):
 
 def read(path, cell, corner):
     """{field: value} of one prediction, checked for its cell and corner and for numbers that make sense."""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise PredictionError(f"{path}: no prediction ({error.strerror}); make views writes it") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PredictionError(f"{path}: not valid TOML: {error}") from None
+    table = read_toml(path, PredictionError, "no prediction, which make views writes")
     if "error" in table:
         raise PredictionError(f"{path}: the prediction could not be made: {table['error']}")
     missing = [name for name in FIELDS if name not in table]
