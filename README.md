@@ -84,13 +84,13 @@ The coefficients are written to `mismatch/pelgrom.toml`, which is generated and 
 
 `python -m arkmatch predict --cell pixel`, which `make views` runs, predicts the rate at zero mismatch (f_pred) and its sigma/mean (fpn_pred) at every corner and writes them to `build/predict/pixel/`. Each device's share is its sensitivity, d ln f / dVth for a transistor or d ln f / d ln C for a MiM capacitor, times its Pelgrom sigma from `mismatch/pelgrom.toml`. The sensitivities come from one-period transients of the extracted cell with each device moved two sigmas either way, and the shares add in quadrature. `python -m arkmatch budget --cell pixel --corner tt` prints every share, the slope and event-threshold terms, their quadrature sum and the linear sum of the second-generation address-event imager paper (section 3).
 
-The rate bench's post script is told its cell and prints `rate_ratio` (rate over f_pred), `rate_dev` ((rate - f_pred) / (f_pred * fpn_pred)) and `fpn_pred` for each run, and it fails when the prediction is missing, or stale against the sizing file or the netlist that sign-off simulated. The rows fpn_predicted, fpn_prediction and rate_prediction judge these figures. For the pixel, fpn_pred is 0.65 to 0.75 % over tt, ss and ff, ML and MRB carry almost all of it, and 300 Monte Carlo samples measured 0.977 times the prediction at every corner. [doc/budget.rst](doc/budget.rst) gives the method, the shares, the bias, the hand check and the cost.
+The rate bench's post script is told its cell and prints `rate_ratio` (rate over f_pred), `rate_dev` ((rate - f_pred) / (f_pred * fpn_pred)) and `fpn_pred` for each run, and it fails when the prediction is missing, or stale against the sizing file or the netlist that sign-off simulated. The rows fpn_predicted, fpn_prediction and rate_prediction judge these figures. For the pixel, fpn_pred is 0.68 to 0.75 % over tt, ss and ff (Predict V), ML and MRB carry 98.5 to 98.8 % of its variance, and 300 Monte Carlo samples measured 1.013 to 1.014 times the prediction (MC-300); both runs are described in doc/budget.rst. [doc/budget.rst](doc/budget.rst) gives the method, the shares, the bias, the hand check and the cost.
 
 ## Sizing to a target
 
 `python -m arkmatch size --cell CELL --target X` widens ML and MRB, which carry almost all of the budget, so that the predicted sigma/mean at the worst corner is at most X percent with the least gate area, and shortens both together once both are at their least width. It starts from `sizings/plan.toml`, draws, extracts and budgets each trial, checks the rate and VM at every corner, and writes `build/sizings/CELL.toml`. The committed sizings are its output, and sign-off compares them with the rebuilt copies. The same schematic, layout generator and benches serve the three cells, and the decks `benches/rate_b.spice`, `reset_b.spice`, `rate_c.spice` and `reset_c.spice` are the nominal ones with the cell's name put in by the Makefile.
 
-| Cell | Target | ML | MRB | Predicted at ff | Cell |
+| Cell | Target | ML | MRB | Predicted at ff (Predict V) | Cell (GDS bounding box) |
 |---|---|---|---|---|---|
 | pixel | 0.75 % | 0.74 / 16 um | 1.47 / 8 um | 0.746 % | 479.6 um2 |
 | pixel_b | 0.38 % | 3.93 / 16 um | 7.77 / 8 um | 0.378 % | 593.2 um2 |
@@ -102,7 +102,7 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 
 `layout/pixel.tcl` draws each pixel cell in Magic with the kit's transistor and MiM generators, from the same sizes as the netlist, and writes `build/gds/CELL.gds` (the environment variable CELL names the cell, `pixel` by default). No GDS is committed. The photodiode is drawn by the generator itself, with one contact row along the edge that faces MLR and no local interconnect, contact or metal over the rest of the junction, and a closed ring of substrate tap tied to VSS surrounds it and MLR, the two diffusions of VM. The capacitors sit over the transistors and clear of the photodiode.
 
-| Figure of the pixel | Value |
+| Figure of the pixel, from its GDS of `make views` | Value |
 |---|---|
 | bounding box | 24.26 x 19.77 um, 479.6 um2 |
 | photodiode junction | 4.2 x 4.2 um, 17.64 um2, extracted as `diode_pw2nd_05v5` with its area and perimeter |
