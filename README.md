@@ -6,10 +6,10 @@ arkmatch sizes the matching-critical devices of a relative-reset integrate-and-f
 
 The photocurrent discharges the membrane node VM. When VM falls through the switching threshold Vsw of the first stage, the second inverter pulls VAP low, and the feedback capacitor Cfb kicks VM down by dVm = VDD * Cfb / Ctot. The falling VAP asserts the row request REQ_Y_N. The row acknowledge ACK_Y lets the pixel assert the column request REQ_X_N, and once both acknowledges are high the reset NAND pulls RST_N low. The reset source MRB then charges VM through MRST and the relative-reset switch MLR, whose gate is VAP, until VM climbs back through Vsw. VAP rises, MLR turns off, and Cfb kicks VM up again, so each integration starts a fixed step above Vsw wherever Vsw lies. The charge per event is Cfb * VDD + Ctot * Vdelay, where Vdelay is the reset's overshoot past Vsw, and the spike rate is Iph divided by that charge. The design follows *Noise Reduction in Retinomorphic Photo Circuits*, sections 3.3.3 and 3.5.
 
-The first stage is current-limited, so that the pixel draws 1.3 to 1.5 nA instead of the 332 to 547 nA of a plain inverter whose transistors both conduct while VM ramps slowly through Vsw:
+The first stage is current-limited, so that the pixel draws 1.34 to 1.69 nA at tt, ss and ff (Sign-off S in doc/pixel.rst) instead of the 332 to 547 nA of a plain inverter whose transistors both conduct while VM ramps slowly through Vsw:
 
-- The limiter ML, in series with MP1, carries about 1 nA from the bias VB, so Vsw sits where the long MN1 carries that current, 0.67 to 0.74 V.
-- MRB, from the same VB, sets the reset current to about 3 nA, slow enough for the limited stage to follow, so Vdelay stays near 0.14 V. MLR only cuts the reset off.
+- The limiter ML, in series with MP1, carries about 1 nA from the bias VB, so Vsw sits where the long MN1 carries that current, 0.68 to 0.74 V (Sign-off S).
+- MRB, from the same VB, sets the reset current to a few nA, slow enough for the limited stage to follow, so Vdelay stays at 0.12 to 0.13 V (Sign-off S). MLR only cuts the reset off.
 - MFB1 and MFB2 pull the first stage's output to VDD once VAP starts to fall, and let go while ACK_X resets the pixel. MP2 is long, which caps the second inverter's crossover current while its input rises slowly.
 
 [doc/pixel.rst](doc/pixel.rst) gives the sizing, the measured figures and the hand checks.
