@@ -1,9 +1,12 @@
 """Fixed-pattern-noise budget and prediction of a pixel cell."""
 
 import concurrent.futures
+import hashlib
+import json
 import math
 import os
 import re
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,6 +33,9 @@ COEFFICIENT = {"nfet_g5v0d10v5": ("a_vt_single", 1e-3), "pfet_g5v0d10v5": ("a_vt
 
 # Stands for each run's own netlist in a deck written once for all runs
 PLACEHOLDER = Path("/@CELL@")
+
+# Finished runs, one file each, reused by any later run of the same texts
+MEMO = Path("build/predict/memo")
 
 
 class BudgetError(Exception):
@@ -78,6 +84,7 @@ class Budget:
     f_pred: float = 0.0
     core_seconds: float = 0.0
     runs: int = 0
+    reused: int = 0
 
     def term(self, name):
         return math.sqrt(sum(share.share ** 2 for share in self.shares if share.element.term == name))
@@ -235,24 +242,76 @@ def period_rate(path):
     return 1 / (rises[1] - rises[0])
 
 
-def simulate(deck_text, netlist_text, folder, periods=0):
-    """One ngspice process in its own folder. Returns ([rate in Hz], processor seconds).
+def memo_key(deck_text, netlist_text, periods):
+    """SHA-256 of a run's deck, netlist and number of periods.
 
-    With periods, the deck is a period deck of that many runs; otherwise it is the rate bench.
+    The deck still holds the placeholder, and neither text names the project's folder, so every copy of the tree
+    gets the same key. The key doesn't cover the kit's model files, which the deck names by path alone, nor ngspice
+    or the reading of its waveforms, so a change to any of them needs make clean.
     """
+    return hashlib.sha256(json.dumps([deck_text, netlist_text, periods]).encode()).hexdigest()
+
+
+def recall(path, periods):
+    """The rates of a finished run from its memo file; a file that can't be read fails rather than run again."""
+    try:
+        stored = json.loads(path.read_text())
+    except OSError as error:
+        raise BudgetError(f"{path}: can't read the stored run ({error.strerror})") from None
+    except ValueError as error:
+        raise BudgetError(f"{path}: the stored run is not valid JSON: {error}") from None
+    if not isinstance(stored, dict):
+        raise BudgetError(f"{path}: the stored run is not a JSON object")
+    for name in ("rates", "core_seconds"):
+        if name not in stored:
+            raise BudgetError(f"{path}: the stored run has no field {name}")
+    rates, count, seconds = stored["rates"], max(periods, 1), stored["core_seconds"]
+    if not isinstance(rates, list) or len(rates) != count or not all(positive(rate) for rate in rates):
+        raise BudgetError(f"{path}: rates: expected {count} positive numbers, got {rates!r}")
+    if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not 0 <= seconds < math.inf:
+        raise BudgetError(f"{path}: core_seconds: expected a number of seconds, got {seconds!r}")
+    return rates
+
+
+def remember(path, rates, seconds):
+    """Store a finished run's rates and the processor seconds it took."""
+    # Write a temporary file and rename it, so that a prediction running beside this one never reads half a file
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.stem, suffix=".part")
+        with os.fdopen(handle, "w") as file:
+            json.dump({"rates": rates, "core_seconds": seconds}, file)
+        os.replace(temporary, path)
+    except OSError as error:
+        raise BudgetError(f"{path}: can't store the run ({error.strerror})") from None
+
+
+def simulate(deck_text, netlist_text, folder, periods=0, memo=MEMO):
+    """One ngspice process in its own folder. Returns ([rate in Hz], processor seconds, whether it was reused).
+
+    With periods, the deck is a period deck of that many runs; otherwise it is the rate bench. A run whose texts
+    match a finished one in memo is not run again, and costs no processor time.
+    """
+    # Reuse a finished run of the same texts
+    stored = Path(memo) / f"{memo_key(deck_text, netlist_text, periods)}.json"
+    if stored.exists():
+        return recall(stored, periods), 0.0, True
+
     folder = kit.run_folder(folder)
     (folder / "cell.spice").write_text(netlist_text)
     (folder / "run.sp").write_text(deck_text.replace(str(PLACEHOLDER), str(folder / "cell.spice")))
     try:
         seconds = floor.ngspice(folder)
         if periods:
-            return [period_rate(folder / f"period_{number}.txt") for number in range(periods)], seconds
-        figures = waves.rate(waves.load(folder / "rate.txt", waves.MEASURES["rate"][1]))
+            rates = [period_rate(folder / f"period_{number}.txt") for number in range(periods)]
+        else:
+            rates = [waves.rate(waves.load(folder / "rate.txt", waves.MEASURES["rate"][1]))["rate_hz"]]
     except (floor.FloorError, waves.WaveError) as error:
         raise BudgetError(str(error)) from None
-    if not figures["rate_hz"]:
+    if not rates[0]:
         raise BudgetError(f"{folder}: the rate bench saw no period")
-    return [figures["rate_hz"]], seconds
+    remember(stored, rates, seconds)
+    return rates, seconds, False
 
 
 def parameters(values):
@@ -260,10 +319,11 @@ def parameters(values):
 
 
 def budget(cell, bench, extracted, schematic, table, corner, folder, jobs=None,
-           photocurrent_sigma=0.0, photodiode_sigma=0.0, only=None):
+           photocurrent_sigma=0.0, photodiode_sigma=0.0, only=None, memo=MEMO):
     """The budget of one cell at one corner: every device's share, and f_pred from the rate bench itself.
 
-    only names the devices to move, for a partial budget; the netlist still carries every device's source.
+    only names the devices to move, for a partial budget; the netlist still carries every device's source. memo is
+    the folder of finished runs.
     """
     varied, photodiode = elements(extracted, schematic, cell)
     if photodiode_sigma and not photodiode:
@@ -288,24 +348,27 @@ def budget(cell, bench, extracted, schematic, table, corner, folder, jobs=None,
 
     # Run the bench itself on the plain cell for f_pred first, so that a cell that can't run stops at once
     try:
-        found, seconds = simulate(floor.deck(bench, PLACEHOLDER, corner), subcircuit(extracted, cell) + "\n", Path(folder) / "nominal")
+        found, seconds, hit = simulate(floor.deck(bench, PLACEHOLDER, corner), subcircuit(extracted, cell) + "\n",
+                                       Path(folder) / "nominal", memo=memo)
     except (BudgetError, kit.KitError) as error:
         raise BudgetError(f"{cell} at {corner}, nominal: {error}") from None
     rates = {"nominal": found[0]}
+    reused = 1 if hit else 0
 
     # Run the batches
     plans = {f"batch{number}": (period_deck(bench, PLACEHOLDER, corner, [zero | values for _, values in batch]),
                                 parameters(zero) + text, len(batch)) for number, batch in enumerate(batches)}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {key: pool.submit(simulate, deck_text, netlist, Path(folder) / key, periods)
+        futures = {key: pool.submit(simulate, deck_text, netlist, Path(folder) / key, periods, memo)
                    for key, (deck_text, netlist, periods) in plans.items()}
         for key, future in futures.items():
             labels = [label for label, _ in batches[int(key[5:])]]
             try:
-                found, spent = future.result()
+                found, spent, hit = future.result()
             except (BudgetError, kit.KitError) as error:
                 raise BudgetError(f"{cell} at {corner}, {key} ({', '.join(labels)}): {error}") from None
             seconds += spent
+            reused += len(found) if hit else 0
             rates |= dict(zip(labels, found))
 
     def slope(name):
@@ -313,7 +376,7 @@ def budget(cell, bench, extracted, schematic, table, corner, folder, jobs=None,
 
     shares = [Share(element, sigmas[element.parameter], slope(element.parameter)) for element in varied]
     return Budget(cell, corner, shares, photocurrent_sigma, photodiode_sigma,
-                  slope("mm_photodiode") if photodiode else 0.0, rates["nominal"], seconds, len(rates))
+                  slope("mm_photodiode") if photodiode else 0.0, rates["nominal"], seconds, len(rates), reused)
 
 
 def alone(text, cell, instance):
@@ -369,5 +432,5 @@ def report(found):
               f"linear sum       {found.linear * 100:.4f} %  (the paper's way, an upper bound)",
               f"stated, apart    {found.stated * 100:.4f} %  (photocurrent {found.photocurrent_sigma * 100:g} %, "
               f"photodiode capacitance {found.photodiode_sigma * 100:g} %; the kit's Monte Carlo varies neither)",
-              f"cost             {found.core_seconds:.1f} core-seconds in {found.runs} runs"]
+              f"cost             {found.core_seconds:.1f} core-seconds in {found.runs} runs, {found.reused} reused"]
     return "\n".join(lines) + "\n"

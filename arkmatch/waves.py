@@ -22,6 +22,8 @@ def load(path, wanted):
         lines = path.read_text().split("\n")
     except OSError as error:
         raise WaveError(f"{path}: can't read the waveforms ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise WaveError(f"{path}: not a text file") from None
     names = lines[0].split() if lines else []
     if not names or names[0] != "time":
         raise WaveError(f"{path}: the first line must name the columns, starting with time (wrdata with wr_vecnames and wr_singlescale)")
@@ -242,16 +244,26 @@ def main(argv=None):
     parser.add_argument("--cell", help="the cell that a rate run simulated; adds its figures against arkmatch's prediction")
     args = parser.parse_args(argv)
     function, columns = MEASURES[args.measure]
-    try:
+
+    def figures():
         if args.cell and args.measure != "rate":
             raise WaveError("--cell goes with the rate measure alone")
-        figures = function(load(args.file, columns))
+        found = function(load(args.file, columns))
         if args.cell:
-            figures |= predicted(figures["rate_hz"], args.cell, Path(args.file).parent)
+            found |= predicted(found["rate_hz"], args.cell, Path(args.file).parent)
+        return found
+
+    return report(args.measure, figures)
+
+
+def report(measure, figures):
+    """Print the figures that figures() returns as 'name = number', or the error that stops it; the exit status."""
+    try:
+        found = figures()
     except (WaveError, prediction.PredictionError) as error:
-        print(f"Error: {args.measure}: {error}")
+        print(f"Error: {measure}: {error}")
         return 1
-    for name, value in figures.items():
+    for name, value in found.items():
         print(f"{name} = {value:.9g}")
     return 0
 

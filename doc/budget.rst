@@ -252,6 +252,8 @@ Cost
 
 In Cost C the prediction at tt took 43 runs in eight ngspice processes, 12.4 s on 8 workers and 62.9 core-seconds (user and system time, ngspice and Python). The 60-sample Monte Carlo it replaces took 23.7 s and 164.0 core-seconds for its 63 runs (60 samples and the three nominal runs that ``signoff sim`` makes of the rate rows). The prediction costs 38 % of that Monte Carlo and gives every device's share besides. ``make views`` took 9.4 core-minutes in Predict V for the three cells at three corners, layouts and extractions included.
 
+Identical runs are reused from ``build/predict/memo``, where arkmatch keeps every finished run under the SHA-256 of its deck and netlist text, so a reused run costs no processor time and the cost line of the budget counts it as reused. The key doesn't cover the kit's model files, ngspice or arkmatch's reading of the waveforms, so after you change any of them you should run ``make clean``, which removes the memo with the rest of ``build``.
+
 Planted faults
 --------------
 

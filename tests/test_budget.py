@@ -1,11 +1,13 @@
 """The fixed-pattern-noise budget and its predictions."""
 
+import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from arkmatch import budget, kit, prediction, waves
+from arkmatch import budget, floor, kit, prediction, waves
 
 ROOT = Path(__file__).parent.parent
 BENCH = ROOT / "benches" / "rate.spice"
@@ -52,7 +54,7 @@ Rreqx REQ_X_N VDD 1meg
 
 
 def run_budget(tmp_path, text, table=TABLE):
-    return budget.budget("pixel", BENCH, text, text, table, "tt", tmp_path / "runs", jobs=4)
+    return budget.budget("pixel", BENCH, text, text, table, "tt", tmp_path / "runs", jobs=4, memo=tmp_path / "memo")
 
 
 def test_pfet_source_and_capacitor_sensitivities(tmp_path, monkeypatch):
@@ -299,7 +301,8 @@ def test_a_partial_budget_of_a_missing_device_fails(tmp_path):
 def test_a_partial_budget_moves_only_the_named_device(tmp_path, monkeypatch):
     print("only=['ms'] runs the output device alone, two runs and the nominal")
     monkeypatch.chdir(ROOT)
-    found = budget.budget("pixel", BENCH, NFET_MIRROR, NFET_MIRROR, TABLE, "tt", tmp_path, jobs=2, only=["ms"])
+    found = budget.budget("pixel", BENCH, NFET_MIRROR, NFET_MIRROR, TABLE, "tt", tmp_path, jobs=2, only=["ms"],
+                          memo=tmp_path / "memo")
     assert [share.element.device for share in found.shares] == ["ms"]
     assert found.runs == 3
     assert found.shares[0].sensitivity < 0
@@ -316,3 +319,94 @@ def test_drawn_sizes_match_within_the_layout_grid(drawn, matches):
     else:
         with pytest.raises(budget.BudgetError, match="no schematic devices match"):
             budget.elements(extracted, schematic, "pixel")
+
+
+# Finished runs
+DECK = "* rate at tt\n.include /@CELL@\n.end\n"
+
+# Waveforms in which VAP rises at 10 ms and toggles every 10 ms after, for 50 Hz
+TOGGLING = "time v(vdd) v(xdut.vap) i(vdd)\n" + "".join(f"{step * 1e-3:g} 3.3 {3.3 * (step // 10 % 2):g} -1e-9\n"
+                                                        for step in range(100))
+FLAT = "time v(vdd) v(xdut.vap) i(vdd)\n0 3.3 0 -1e-9\n0.1 3.3 0 -1e-9\n"
+
+
+def stand_in_ngspice(calls, waveforms=TOGGLING):
+    """Write the waveforms for the rate bench and for every period the deck asks for, and take 1.5 s."""
+    def run(folder):
+        calls.append(folder)
+        for name in ["rate.txt", *re.findall(r"wrdata (period_\d+\.txt)", (folder / "run.sp").read_text())]:
+            (folder / name).write_text(waveforms)
+        return 1.5
+    return run
+
+
+def test_a_second_identical_run_is_reused_without_ngspice(tmp_path, monkeypatch):
+    print("the same deck and netlist in another folder read the first run's rate from the memo")
+    calls = []
+    monkeypatch.setattr(floor, "ngspice", stand_in_ngspice(calls))
+    rates, seconds, hit = budget.simulate(DECK, NFET_MIRROR, tmp_path / "one", memo=tmp_path / "memo")
+    assert rates == [pytest.approx(50.0)] and seconds == 1.5 and not hit
+    assert budget.simulate(DECK, NFET_MIRROR, tmp_path / "two", memo=tmp_path / "memo") == (rates, 0.0, True)
+    assert len(calls) == 1 and not (tmp_path / "two").exists()
+    stored = json.loads(next((tmp_path / "memo").glob("*.json")).read_text())
+    assert stored == {"rates": rates, "core_seconds": 1.5}
+
+
+@pytest.mark.parametrize("deck, netlist", [(DECK.replace("rate", "Rate"), NFET_MIRROR),
+                                           (DECK, NFET_MIRROR.replace("w=0.42 l=16", "w=0.42 l=17", 1))],
+                         ids=["deck", "netlist"])
+def test_a_deck_or_netlist_one_character_apart_runs_ngspice_again(tmp_path, monkeypatch, deck, netlist):
+    print("a run whose deck or netlist differs from a finished one by one character is simulated")
+    calls = []
+    monkeypatch.setattr(floor, "ngspice", stand_in_ngspice(calls))
+    budget.simulate(DECK, NFET_MIRROR, tmp_path / "one", memo=tmp_path / "memo")
+    _, seconds, hit = budget.simulate(deck, netlist, tmp_path / "two", memo=tmp_path / "memo")
+    assert len(calls) == 2 and seconds == 1.5 and not hit
+    assert len(list((tmp_path / "memo").glob("*.json"))) == 2
+
+
+def test_a_failed_run_is_not_stored(tmp_path, monkeypatch):
+    print("a run that sees no period, and one that ngspice stops, leave nothing in the memo")
+    calls = []
+    monkeypatch.setattr(floor, "ngspice", stand_in_ngspice(calls, FLAT))
+    with pytest.raises(budget.BudgetError, match="saw no period"):
+        budget.simulate(DECK, NFET_MIRROR, tmp_path / "one", memo=tmp_path / "memo")
+
+    def stopped(folder):
+        calls.append(folder)
+        raise floor.FloorError(f"ngspice failed in {folder}: Timestep too small")
+
+    monkeypatch.setattr(floor, "ngspice", stopped)
+    with pytest.raises(budget.BudgetError, match="Timestep too small"):
+        budget.simulate(DECK, NFET_MIRROR, tmp_path / "two", memo=tmp_path / "memo")
+    assert len(calls) == 2
+    assert not list((tmp_path / "memo").glob("*"))
+
+
+@pytest.mark.parametrize("text, words", [('{"rates": [50.0', "not valid JSON"),
+                                         ('{"core_seconds": 1.5}', "no field rates"),
+                                         ('{"rates": [50.0]}', "no field core_seconds")])
+def test_a_garbled_or_incomplete_memo_file_fails_naming_it(tmp_path, monkeypatch, text, words):
+    print(f"a memo file that reads {text} fails on {words}, and ngspice doesn't run")
+    calls = []
+    monkeypatch.setattr(floor, "ngspice", stand_in_ngspice(calls))
+    path = tmp_path / "memo" / f"{budget.memo_key(DECK, NFET_MIRROR, 0)}.json"
+    path.parent.mkdir()
+    path.write_text(text)
+    with pytest.raises(budget.BudgetError, match=f"{re.escape(str(path))}: .*{words}"):
+        budget.simulate(DECK, NFET_MIRROR, tmp_path / "run", memo=tmp_path / "memo")
+    assert not calls
+
+
+def test_a_second_identical_budget_reuses_every_run(tmp_path, monkeypatch):
+    print("the nfet mirror budgeted twice: 5 runs in two processes of 1.5 s, then all 5 from the memo at no cost")
+    monkeypatch.chdir(ROOT)
+    calls = []
+    monkeypatch.setattr(floor, "ngspice", stand_in_ngspice(calls))
+    first = run_budget(tmp_path, NFET_MIRROR)
+    assert (first.runs, first.reused, first.core_seconds, len(calls)) == (5, 0, 3.0, 2)
+    assert "cost             3.0 core-seconds in 5 runs, 0 reused\n" in budget.report(first)
+    second = run_budget(tmp_path, NFET_MIRROR)
+    assert (second.runs, second.reused, second.core_seconds, len(calls)) == (5, 5, 0.0, 2)
+    assert "cost             0.0 core-seconds in 5 runs, 5 reused\n" in budget.report(second)
+    assert (second.f_pred, second.shares) == (first.f_pred, first.shares)

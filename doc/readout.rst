@@ -1,0 +1,152 @@
+Readout
+=======
+
+The readout lets you watch any of four pixels' membrane nodes at one analog pad without moving their rate. Each VM drives the input of its own unity-gain follower, a 4:1 multiplexer of transmission gates puts one follower's output on the sense node SN, and a pad buffer copies SN to PAD. No switch touches a VM node, so a pixel sees only its follower's input gate whatever is selected. The schematic is ``xschem/readout.sch``, and its layout is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 50
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+   * - VM0 to VM3
+     - analog
+     - pixel membrane nodes, each seen by one follower input
+   * - SEL0, SEL1
+     - input, 3.3 V logic
+     - channel select
+   * - EN
+     - input, 3.3 V logic
+     - high powers the followers and the pad buffer; low opens every gate
+   * - IBIAS
+     - analog
+     - bias: the tester sinks 1 uA from the diode-connected pfet MB
+   * - PAD
+     - analog output
+     - pad buffer output, clamped by a ``diode_pw2nd_05v5`` to VSS and a ``diode_pd2nw_05v5`` to VDD
+
+Circuit
+-------
+
+Every follower is ``xschem/follower.sch``, a two-stage Miller amplifier with its output tied to its inverting input. The pfet input pair feeds an nfet mirror, the nfet M6 is the output stage with the pfet current source M7, and the MiM CC compensates between the first stage's output X and OUT. The input pair's wells sit at VDD. A single-stage follower was tried first: its gain of about 300 left 3 mV of error per volt and 8 mV at 0.1 V from each stage, too much for two stages in series inside 20 mV. The two stages keep the systematic error of the pair of followers under 1 mV between 0.05 and 1.6 V.
+
+The same subcircuit serves both roles with two parameter sets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Instance
+     - Input pair (um)
+     - Mirror (um)
+     - Output stage
+     - CC
+   * - XF0 to XF3, on VM
+     - 8 / 6
+     - 16 / 3
+     - M6 4/2, M7 0.5 uA
+     - 10 x 10 um
+   * - XBUF, on PAD
+     - 24 / 4
+     - 24 / 3
+     - M6 64/1, M7 8 uA
+     - 22 x 22 um
+
+Each tail carries 0.5 uA. The input pairs are large because their offset adds straight into PAD's error: the pair of followers gave a sigma of 2.0 to 2.1 mV for the pad error over 20 samples at each corner (Follow A below). EN low pulls IBIAS to VDD through MOFF, so every tail and M7 is off, and ENB pulls each input pair's common source to VSS through MS. The input channel then cannot invert under any VM from 0 to 3.3 V, and VM sees the gate's depletion capacitance only.
+
+SEL0, SEL1 and EN are decoded by four NAND3 gates. Each channel's gate drive G passes a slow inverter whose pull-up is a 0.42/8 um pfet and whose pull-down is fast, so a gate closes only after its decoded select has stayed asserted for that rise and opens at once, which is break before make. A code that passes through another on its way (01 to 10) lasts too short a time to close that channel.
+
+The diode to VDD is 2 x 2 um and the diode to VSS 10 x 10 um. The kit's ``diode_pd2nw_05v5`` model puts its series resistance (600 pOhm at unit area, divided by the area) on the anode, which is PAD. At 10 x 10 um that conductance, about 1.7e11 S, left ngspice's solution of PAD with up to 0.4 V of numerical noise around a steady 0.8 V with no change of the supply current, and 0.16 mV at 2 x 2 um. ``diode_pw2nd_05v5`` has its resistance on the VSS side and shows no such noise at 10 x 10 um.
+
+Follower range
+--------------
+
+The range is the reset bench's lowest trough to its highest peak over every corner and crossing, with 0.1 V of margin. Over the three pixel cells at tt, ss, ff, sf and fs at 27 C and 3.3 V, and at sf, fs, ss and ff at -40 and 85 C and at 3.0 and 3.6 V, and ss with res and cap low and ff with them high (Crossings V below), VM ran from 0.082 V (pixel, sf, 85 C, 3.6 V) to 1.485 V (pixel_c, fs, -40 C, 3.6 V). The follow bench therefore sweeps 0 to 1.6 V: the low end cannot go under VSS.
+
+Benches and figures
+-------------------
+
+Each bench deck is netlisted from its schematic in ``benches/`` and instantiates the readout by name, and ``python -m arkmatch.readout`` prints its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 30
+
+   * - Bench
+     - What it does
+     - Figures
+   * - leakage
+     - operating points with EN low and high, channel 0 or channel 1 selected, and the other inputs and PAD both at VSS or both at VDD, with VM0 at 0.8 V
+     - ``leak_pa``, the largest current of the four VM sources
+   * - rate_shift
+     - the rate bench on the extracted pixel, alone (state 0) and with VM on channel 0 in six states: EN low (1, 2), channel 0 selected (3, 4), channel 1 selected (5, 6), each with the other inputs and PAD at VSS and at VDD
+     - ``shift_pct``, the largest change from state 0, and ``rate_N_hz``
+   * - injection
+     - VM0, VM2 and VM3 float on 145 fF at 0.5, 1.4 and 3.0 V. EN rises at 10 us, then each channel is selected and released against channel 1, whose input is held at 0 V and then at VDD
+     - ``inj_mv``, the largest change of a floating VM from 1 us before to 40 us after a select or release; ``powerup_mv``, the same at EN's rise
+   * - follow
+     - each code for 1.1 ms: 0.1 ms at 1.6 V, then a 1 ms ramp to 0 V, with the other inputs at VDD (codes 0 and 2) or at 0 V (codes 1 and 3)
+     - ``pad_error_mv``, the largest abs(PAD - VM) once the code and the other inputs have been still for 100 us, and ``errorN_mv`` for each code
+   * - settle
+     - VM0 steps from 0.3 to 1.3 V and back into 10 pF plus the clamps
+     - ``settle_us``, the longer of ``rise_us`` and ``fall_us``, the time after which PAD stays within 10 mV of its final value
+
+The ramp of the follow bench runs downwards. A sample whose offset is negative clips PAD at VSS near 0 V, and an upward ramp timed the follower's recovery from that clip as error: Follow U read 22.9 mV at 0.03 V for a sample whose steady error was 9.3 mV, where the downward ramp reads 16.2 mV at worst over all samples.
+
+These figures are from ``signoff sim`` on the readout's schematic (Follow A, Settle A, Leak A and Shift A below). Shift A simulates the extracted pixel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Row
+     - Limit
+     - tt / ss / ff
+     - Run
+   * - mux_leakage (leak_pa)
+     - at most 0.5 pA
+     - 0 / 0 / 0 pA
+     - Leak A
+   * - rate_shift (shift_pct)
+     - at most 3 %
+     - 0.94 / 0.78 / 1.14 %
+     - Shift A
+   * - pad_error, 20 samples
+     - at most 20 mV
+     - worst 16.17 mV (ff, sample 13)
+     - Follow A
+   * - pad_settle
+     - at most 20 us
+     - 2.77 to 3.03 us
+     - Settle A
+   * - injection (stretch)
+     - at most 5 mV
+     - 0.29 to 0.41 mV
+     - Settle A
+
+The kit's 5 V transistor models give a gate no current, so every VM current reads exactly 0 in the leakage bench.
+
+EN's rise moves each floating VM once, by 58 mV at most on 145 fF in the first sizing of the followers (Injection P) and by 92 mV in the sizing above (Settle A, ff). The tester must let a pixel fire once after EN rises before its period counts, and likewise the first interval after a select.
+
+Hand checks
+-----------
+
+Rate shift. An AC analysis of the readout's VM0 at 100 Hz and tt (Input C) read an input capacitance of 23.7 to 27.5 fF with EN low and 22.5 to 26.2 fF with EN high, for VM from 0.3 to 1.3 V. That is about 17 % of the input gate's 143 fF of oxide (48 um2 at 2.97 fF/um2 for 11.6 nm). The pixel's rate moves by -0.38 % for 10 fF on VM at tt (Load M in ``doc/pixel.rst``), so 25 fF gives about -0.95 %. At ss and ff the sensitivity is -0.31 and -0.46 % for 10 fF, which gives -0.78 and -1.15 %. The rate-shift bench read 0.94, 0.78 and 1.14 % at tt, ss and ff, all in state 1 or 2, with EN low (Shift A). The pixel alone ran at 22.41, 19.72 and 25.62 Hz, as in Sign-off S.
+
+Settling. The pad buffer's X node slews at its tail current over CC, 0.5 uA / 1.0 pF = 0.5 V/us, and PAD can rise at M7's 8 uA over 10.2 pF = 0.78 V/us, so a 1 V step slews for about 2 us. The closed loop then settles with a time constant of CC / gm1, 1.0 pF over 6.9 uS (0.25 uA per side in weak inversion at n = 1.4) or 0.15 us, and 4.6 of those take the last 1 V to 10 mV in 0.67 us. The sum is 2.7 us, against 2.8 to 3.0 us in Settle A.
+
+Runs
+----
+
+* **Crossings V**: the reset, reset_b and reset_c benches through ``signoff sim`` with a scratch configuration that adds the corners named above, on the extracted cells of commit c0e468c.
+* **Follow A**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --schematic --samples 20`` on this commit's readout.
+* **Follow U**: the same with the follow bench's ramp running upwards, on the same readout.
+* **Settle A**: ``signoff sim signoff/pixel.toml settle injection --corner tt,ss,ff --schematic`` on this commit's readout.
+* **Shift A**: ``signoff sim signoff/pixel.toml rate_shift --corner tt`` and then ``--corner ss,ff`` on this commit, which simulate the readout's schematic and the extracted pixel.
+* **Leak A**: ``signoff sim signoff/pixel.toml rate_shift leakage --corner tt,ss,ff --schematic`` on this commit. Its rate_shift figures (0.82, 0.67 and 1.03 %) are of the pixel's schematic, and are not used.
+* **Injection P**: the injection bench at tt, ss and ff on the first sizing of the followers (input pair 6/4 um, mirror 12/2 um, pad buffer pair 12/4 um and mirror 16/2 um).
+* **Input C**: the AC analysis above, a scratch deck of the readout's schematic netlist at tt.

@@ -1,6 +1,6 @@
 # arkmatch
 
-arkmatch sizes the matching-critical devices of a relative-reset integrate-and-fire event pixel on SKY130 at 3.3 V, and proves its sizing on signed-off blocks. The first block is the pixel itself, drawn from the thick-oxide devices `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, the MiM capacitor `cap_mim_m3_1` and the junction photodiode `diode_pw2nd_05v5`.
+arkmatch sizes the matching-critical devices of a relative-reset integrate-and-fire event pixel on SKY130 at 3.3 V, and proves its sizing on signed-off blocks. The first block is the pixel itself, drawn from the thick-oxide devices `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, the MiM capacitor `cap_mim_m3_1` and the junction photodiode `diode_pw2nd_05v5`. The second is a readout that shows any of four pixels' membrane nodes at an analog pad.
 
 ## The pixel
 
@@ -29,6 +29,21 @@ The requests are open-drain pull-downs. Their pull-ups, the acknowledge delays a
 
 Every device size comes from the cell's sizing file, `sizings/pixel.toml` for the pixel. The schematic `xschem/pixel.sch` carries tokens such as `SZ_MN1_W` in place of sizes, and `python -m arkmatch views` fills them in for the netlist and writes the same sizes as a Tcl array for the layout generator `layout/pixel.tcl`. A missing or garbled sizing file stops the build with the file and the field named.
 
+## The readout
+
+Each of four VM nodes drives its own unity-gain follower, a 4:1 transmission-gate multiplexer with break-before-make decoding puts one follower's output on the sense node, and a pad buffer drives PAD, which is clamped to both rails. No switch touches VM. The followers and the pad buffer are one two-stage subcircuit, `xschem/follower.sch`, with two parameter sets in `xschem/readout.sch`. The readout's schematic meets mux_leakage, rate_shift, pad_error and pad_settle at tt, ss and ff, and its layout is not drawn yet. [doc/readout.rst](doc/readout.rst) gives the circuit, the benches, the figures and the hand checks.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V and ground |
+| VM0 to VM3 | analog | pixel membrane nodes |
+| SEL0, SEL1 | input | channel select |
+| EN | input | high powers the followers and the pad buffer; low opens every gate |
+| IBIAS | analog | the tester sinks 1 uA here |
+| PAD | analog output | the selected VM, within 20 mV over 0 to 1.6 V |
+
+When EN rises, each VM steps once, by up to 92 mV on 145 fF (Settle A in doc/readout.rst, ff), because the followers' input channels form. Let a pixel fire once after EN rises, and once after a select, before you time its period. A select or release moves VM by 0.29 to 0.41 mV (Settle A).
+
 ## Set-up
 
 Two commands do everything:
@@ -56,9 +71,9 @@ spicelib runs ngspice and reads its raw files in the unit-device Monte Carlo. Th
 
 ## Sign-off
 
-`signoff run signoff/pixel.toml` judges the three pixel cells against `signoff/pixel.limits.toml`, the locked specification, and against rows of the project's own that hold pixel_b and pixel_c to a rate at 4 pA of 10 to 60 Hz and VM inside the rails. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
+`signoff run signoff/pixel.toml` judges the three pixel cells and the readout against `signoff/pixel.limits.toml`, the locked specification, and against rows of the project's own that hold pixel_b and pixel_c to a rate at 4 pA of 10 to 60 Hz and VM inside the rails. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
 
-The benches are `benches/rate`, `benches/reset` and `benches/handshake`, with `rate_b`, `reset_b`, `rate_c` and `reset_c` for the other two cells. Each deck simulates its cell with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`.
+The benches are `benches/rate`, `benches/reset` and `benches/handshake`, with `rate_b`, `reset_b`, `rate_c` and `reset_c` for the other two cells. Each deck simulates its cell with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`. The readout's benches `leakage`, `rate_shift`, `injection`, `follow` and `settle` are described in [doc/readout.rst](doc/readout.rst), and `python -m arkmatch.readout` prints their figures. Until the readout's layout is drawn, sign-off holds its schematic to its rows, and the rows themselves stay in `signoff/pending`.
 
 | Bench | Figures |
 |---|---|
@@ -115,10 +130,10 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 |---|---|
 | `arkmatch/` | the Python package: sizing files, bench measures, the numerical floor, kit includes, unit-device Monte Carlo and Pelgrom fits, the budget, predictions and the Monte Carlo bias |
 | `mismatch/` | the fitted mismatch coefficients, generated by `make fit` |
-| `xschem/` | schematic and symbol of the pixel |
+| `xschem/` | schematics and symbols of the pixel, the readout and its follower |
 | `benches/` | testbench schematics, the periphery with its bias, and the ngspice decks that sign-off runs |
 | `sizings/` | the sizer's plan, and the sizing of each pixel cell that `arkmatch size` wrote |
 | `layout/` | Magic Tcl generators |
 | `signoff/` | `pixel.toml`, the locked `pixel.limits.toml` and `pending` |
-| `doc/` | the pixel's design and figures, the mismatch coefficients, the fixed-pattern-noise budget, sizing to a target, and the design review table |
+| `doc/` | the pixel's design and figures, the readout, the mismatch coefficients, the fixed-pattern-noise budget, sizing to a target, and the design review table |
 | `tests/` | pytest tests, `cases/`, `fixtures/` and `faults/` (planted patches) |
