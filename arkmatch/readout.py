@@ -20,6 +20,9 @@ AFTER = 40e-6
 # Band that PAD must stay in after a step of VM
 BAND = 0.01
 
+# Follower range: the pixels' lowest trough less 0.1 V, which is under VSS, to their highest peak and 0.1 V (V)
+RANGE = (0.0, 1.6)
+
 STATES = 7
 
 
@@ -42,7 +45,7 @@ def follow(found):
     """{pad_error_mv}: the largest abs(PAD - VM) of the selected channel, once each code has settled.
 
     Points count from SETTLE after the code or any other input last moved by more than a millivolt, and every
-    code must be held to its VM somewhere in the run.
+    code must be held to its VM over the whole of RANGE, to within BAND.
     """
     time, pad, code = found["time"], found["v(pad)"], codes(found)
     inputs = [found[f"v(vm{channel})"] for channel in range(4)]
@@ -52,6 +55,9 @@ def follow(found):
         held = (code == channel) & (since_change(time, code, *others) >= SETTLE)
         if not held.any():
             raise WaveError(f"code {channel} is never held for {SETTLE * 1e6:g} us, so its error is unknown")
+        low, high = inputs[channel][held].min(), inputs[channel][held].max()
+        if low > RANGE[0] + BAND or high < RANGE[1] - BAND:
+            raise WaveError(f"code {channel} is held from {low:.3g} to {high:.3g} V, short of {RANGE[0]:g} to {RANGE[1]:g} V")
         figures[f"error{channel}_mv"] = float(np.max(np.abs(pad[held] - inputs[channel][held]))) * 1e3
     figures["pad_error_mv"] = max(figures.values())
     return figures
@@ -61,7 +67,7 @@ def settle(found):
     """{settle_us, rise_us, fall_us}: time for PAD to stay within BAND of its final value after each step of VM0.
 
     A step is where VM0 crosses the middle of its range. PAD's final value is its mean over the last tenth of the
-    time to the next step, or to the end of the run.
+    time to the next step, or to the end of the run, and PAD must have moved by at least half of VM0's step.
     """
     time, vm, pad = found["time"], found["v(vm0)"], found["v(pad)"]
     middle = (vm.max() + vm.min()) / 2
@@ -70,7 +76,8 @@ def settle(found):
     steps = sorted([(when, "rise") for when in waves.crossings(time, vm, middle, +1)]
                    + [(when, "fall") for when in waves.crossings(time, vm, middle, -1)])
     figures = {}
-    for (when, sense), following in zip(steps, [*steps[1:], (time[-1], None)]):
+    starts = [time[0], *[when for when, _ in steps]]
+    for (when, sense), following, start in zip(steps, [*steps[1:], (time[-1], None)], starts):
         end = following[0]
         tail = (time >= end - (end - when) / 10) & (time <= end)
         final = float(np.mean(pad[tail]))
@@ -78,6 +85,14 @@ def settle(found):
         outside = np.nonzero(np.abs(pad[after] - final) > BAND)[0]
         if len(outside) and outside[-1] == after.sum() - 1:
             raise WaveError(f"PAD has not settled within {BAND * 1e3:g} mV before {end * 1e6:g} us")
+
+        # Refuse a PAD that stays put, which would read as settled at once
+        before = (time >= when - (when - start) / 10) & (time <= when - (when - start) / 100)
+        moved = final - float(np.mean(pad[before]))
+        wanted = float(np.mean(vm[tail]) - np.mean(vm[before]))
+        if abs(moved - wanted) > abs(wanted) / 2:
+            raise WaveError(f"PAD moved {moved:.3g} V for a {wanted:.3g} V step of VM0 at {when * 1e6:g} us")
+
         took = (time[after][outside[-1]] - when) if len(outside) else 0.0
         figures[f"{sense}_us"] = max(figures.get(f"{sense}_us", 0.0), took * 1e6)
     for sense in ("rise", "fall"):

@@ -58,6 +58,8 @@ The same subcircuit serves both roles with two parameter sets:
 
 Each tail carries 0.5 uA. The input pairs are large because their offset adds straight into PAD's error: the pair of followers gave a sigma of 2.0 to 2.1 mV for the pad error over 20 samples at each corner (Follow A below). EN low pulls IBIAS to VDD through MOFF, so every tail and M7 is off, and ENB pulls each input pair's common source to VSS through MS. The input channel then cannot invert under any VM from 0 to 3.3 V, and VM sees the gate's depletion capacitance only.
 
+With EN high the readout draws 13.7 uA from VDD at tt, ss and ff, and with EN low 1.0 uA, which is the tester's bias current flowing through MOFF (Supply O). By hand, the bias, four followers at 0.5 uA in each tail and M7, and the pad buffer's 0.5 uA tail and 8 uA M7 make 13.5 uA.
+
 SEL0, SEL1 and EN are decoded by four NAND3 gates. Each channel's gate drive G passes a slow inverter whose pull-up is a 0.42/8 um pfet and whose pull-down is fast, so a gate closes only after its decoded select has stayed asserted for that rise and opens at once, which is break before make. A code that passes through another on its way (01 to 10) lasts too short a time to close that channel.
 
 The diode to VDD is 2 x 2 um and the diode to VSS 10 x 10 um. The kit's ``diode_pd2nw_05v5`` model puts its series resistance (600 pOhm at unit area, divided by the area) on the anode, which is PAD. At 10 x 10 um that conductance, about 1.7e11 S, left ngspice's solution of PAD with up to 0.4 V of numerical noise around a steady 0.8 V with no change of the supply current, and 0.16 mV at 2 x 2 um. ``diode_pw2nd_05v5`` has its resistance on the VSS side and shows no such noise at 10 x 10 um.
@@ -97,7 +99,7 @@ Each bench deck is netlisted from its schematic in ``benches/`` and instantiates
 
 The ramp of the follow bench runs downwards. A sample whose offset is negative clips PAD at VSS near 0 V, and an upward ramp timed the follower's recovery from that clip as error: Follow U read 22.9 mV at 0.03 V for a sample whose steady error was 9.3 mV, where the downward ramp reads 16.2 mV at worst over all samples.
 
-These figures are from ``signoff sim`` on the readout's schematic (Follow A, Settle A, Leak A and Shift A below). Shift A simulates the extracted pixel.
+These figures are from ``signoff sim`` on the readout's schematic (Follow A, Settle A, Leak A and Shift A below). Shift A simulates the extracted pixel. The schematic items of ``signoff run`` in CI-5349df0 read the same figures, to all printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +144,7 @@ Settling. The pad buffer's X node slews at its tail current over CC, 0.5 uA / 1.
 Runs
 ----
 
+* **CI-5349df0**: ``.ci/run`` on a clean clone of commit 5349df0 with an empty HOME.
 * **Crossings V**: the reset, reset_b and reset_c benches through ``signoff sim`` with a scratch configuration that adds the corners named above, on the extracted cells of commit c0e468c.
 * **Follow A**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --schematic --samples 20`` on this commit's readout.
 * **Follow U**: the same with the follow bench's ramp running upwards, on the same readout.
@@ -150,3 +153,4 @@ Runs
 * **Leak A**: ``signoff sim signoff/pixel.toml rate_shift leakage --corner tt,ss,ff --schematic`` on this commit. Its rate_shift figures (0.82, 0.67 and 1.03 %) are of the pixel's schematic, and are not used.
 * **Injection P**: the injection bench at tt, ss and ff on the first sizing of the followers (input pair 6/4 um, mirror 12/2 um, pad buffer pair 12/4 um and mirror 16/2 um).
 * **Input C**: the AC analysis above, a scratch deck of the readout's schematic netlist at tt.
+* **Supply O**: an operating point of the same scratch deck at tt, ss and ff, VM0 to VM3 at 0.8 V, channel 0 selected, with EN low and high.

@@ -23,7 +23,7 @@ def printed(output):
 WINDOW = 550
 
 
-def follow_columns(errors, points=4 * WINDOW + 1):
+def follow_columns(errors, points=4 * WINDOW + 1, top=1.6):
     """Codes 0 to 3 for 1.1 ms each on a 2 us grid, with PAD off the selected VM by errors[code] volts.
 
     Each VM sits at 0 V for 0.1 ms of its own window and then ramps to 1.6 V, and the other inputs sit at VDD
@@ -34,7 +34,7 @@ def follow_columns(errors, points=4 * WINDOW + 1):
     time = index * 2e-6
     code = np.minimum(index // WINDOW, 3)
     into = (index - code * WINDOW) * 2e-6
-    ramp = np.clip((into - 100e-6) / 1e-3, 0, 1) * 1.6
+    ramp = np.clip((into - 100e-6) / 1e-3, 0, 1) * top
     rest = np.where(code % 2 == 0, VDD, 0.0)
     inputs = [np.where(code == channel, ramp, rest) for channel in range(4)]
     pad = np.choose(code, inputs) + np.choose(code, errors)
@@ -80,6 +80,14 @@ def test_follow_fails_when_a_code_is_never_held(tmp_path):
     print("the run ends 50 us after code 3 is selected")
     path = write(tmp_path / "follow.txt", follow_columns((0.001, 0.002, 0.003, 0.004), points=3 * WINDOW + 26))
     with pytest.raises(WaveError, match="code 3 is never held"):
+        readout.follow(load_follow(path))
+
+
+@pytest.mark.parametrize("top", [1.58, 1.5])
+def test_follow_fails_short_of_the_range(tmp_path, top):
+    print(f"each code's input ramps to {top} V only")
+    path = write(tmp_path / "follow.txt", follow_columns((0.001, 0.001, 0.001, 0.001), top=top))
+    with pytest.raises(WaveError, match="short of 0 to 1.6 V"):
         readout.follow(load_follow(path))
 
 
@@ -152,6 +160,16 @@ def test_settle_fails_without_a_step(tmp_path):
     columns = settle_columns(12.0, 12.0)
     columns["v(vm0)"] = np.full_like(columns["time"], 0.8)
     with pytest.raises(WaveError, match="no step"):
+        readout.settle(load_settle(write(tmp_path / "settle.txt", columns)))
+
+
+@pytest.mark.parametrize("share", [0.0, 0.49])
+def test_settle_fails_when_pad_does_not_follow(tmp_path, share):
+    print(f"PAD moves by {share:g} of each step of VM0")
+    columns = settle_columns(12.0, 12.0)
+    start = columns["v(pad)"][0]
+    columns["v(pad)"] = start + share * (columns["v(pad)"] - start)
+    with pytest.raises(WaveError, match="PAD moved"):
         readout.settle(load_settle(write(tmp_path / "settle.txt", columns)))
 
 
