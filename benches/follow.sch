@@ -47,6 +47,6 @@ Vvm3 vm3 0 pwl(0 \{vdd\} 1.1m \{vdd\} 1.1001m 0 2.2m 0 2.2001m \{vdd\} 3.3m \{vd
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2u 4.4m 0 5u
+tran 2u 4.4m 0 10u
 wrdata follow.txt v(vdd) v(sel0) v(sel1) v(vm0) v(vm1) v(vm2) v(vm3) v(pad)
 .endc"}

@@ -39,7 +39,7 @@ First round
      - Prediction rows judge the wrong cell, read stale predictions and mix in mean error
      - high
      - One rate deck for three cells, predictions copied unchanged under a fault, and a 10 % error in f_pred that lets a 31 % low prediction pass.
-     - The rate deck's post script is given its cell and reads ``build/predict/CELL/CORNER.toml``. ``make views`` writes the predictions from the committed sizing and the extracted cell, and it is the build of every fault that patches a sizing file or arkmatch, so each fault predicts again in its own copy. A prediction holds the SHA-256 of the sizing file and of the extracted cell, and the post script fails when either differs from the sizing file or from the cell in the run's ``cells.spice``. f_pred is the rate bench on that netlist at zero mismatch, and the rate_prediction rows hold the Monte Carlo mean within 1 % of it: 0.9990 to 1.0008 over 60 samples for the three cells in Sign-off S. Each cell has its own rate deck (``rate``, ``rate_b``, ``rate_c``) whose post script is given that cell. ``arkmatch size`` runs in ``make`` and ``make test`` but never in ``make views``, and writes into ``build/sizings/``, which sign-off's ``[[rebuilt]]`` compares with the committed sizings.
+     - The rate deck's post script is given its cell and reads ``build/predict/CELL/CORNER.toml``. ``make views`` writes the predictions from the committed sizing and the extracted cell, and it is the build of every fault that patches a sizing file or arkmatch, so each fault predicts again in its own copy. swap_w_l and drop_l, whose row is the pixel's, build the pixel's views alone (``make views CELLS=pixel``). A prediction holds the SHA-256 of the sizing file and of the extracted cell, and the post script fails when either differs from the sizing file or from the cell in the run's ``cells.spice``. f_pred is the rate bench on that netlist at zero mismatch, and the rate_prediction rows hold the Monte Carlo mean within 1 % of it: 0.9990 to 1.0008 over 60 samples for the three cells in Sign-off S. Each cell has its own rate deck (``rate``, ``rate_b``, ``rate_c``) whose post script is given that cell. ``arkmatch size`` runs in ``make`` and ``make test`` but never in ``make views``, and writes into ``build/sizings/``, which sign-off's ``[[rebuilt]]`` compares with the committed sizings.
      - ``tests/test_budget.py`` (a stale sizing, a stale netlist, a missing and a failed prediction, two cells in both orders, another cell's prediction), Sign-off S (rate_prediction rows, rebuilt, faults)
    * - R4
      - A 60-sample sigma has about 9 % sampling error against the 25 % prediction window

@@ -146,7 +146,7 @@ Runs
 
 * **CI-5349df0**: ``.ci/run`` on a clean clone of commit 5349df0 with an empty HOME.
 * **Crossings V**: the reset, reset_b and reset_c benches through ``signoff sim`` with a scratch configuration that adds the corners named above, on the extracted cells of commit c0e468c.
-* **Follow A**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --schematic --samples 20`` on this commit's readout.
+* **Follow A**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --schematic --samples 20`` on this commit's readout. The bench's time step is held to 10 us. With 5 us, in CI-5349df0, the worst figure was the same to all printed digits and the run took 38 % more processor time.
 * **Follow U**: the same with the follow bench's ramp running upwards, on the same readout.
 * **Settle A**: ``signoff sim signoff/pixel.toml settle injection --corner tt,ss,ff --schematic`` on this commit's readout.
 * **Shift A**: ``signoff sim signoff/pixel.toml rate_shift --corner tt`` and then ``--corner ss,ff`` on this commit, which simulate the readout's schematic and the extracted pixel.
