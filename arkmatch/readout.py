@@ -33,7 +33,10 @@ def codes(found):
 
 
 def since_change(time, *signals):
-    """Time since any of the signals last changed at each point (inf before the first change)."""
+    """Time since any of the signals last changed at each point (inf before the first change).
+
+    A run starts at its operating point, which is settled, so points before the first change count as settled.
+    """
     changed = np.zeros(len(time), dtype=bool)
     for signal in signals:
         changed[1:] |= np.diff(signal) != 0
@@ -67,7 +70,8 @@ def settle(found):
     """{settle_us, rise_us, fall_us}: time for PAD to stay within BAND of its final value after each step of VM0.
 
     A step is where VM0 crosses the middle of its range. PAD's final value is its mean over the last tenth of the
-    time to the next step, or to the end of the run, and PAD must have moved by at least half of VM0's step.
+    time to the next step, or to the end of the run, where PAD must stay within BAND of it, and PAD must have moved
+    by at least half of VM0's step.
     """
     time, vm, pad = found["time"], found["v(vm0)"], found["v(pad)"]
     middle = (vm.max() + vm.min()) / 2
@@ -83,7 +87,7 @@ def settle(found):
         final = float(np.mean(pad[tail]))
         after = (time > when) & (time <= end)
         outside = np.nonzero(np.abs(pad[after] - final) > BAND)[0]
-        if len(outside) and outside[-1] == after.sum() - 1:
+        if np.any(np.abs(pad[tail] - final) > BAND):
             raise WaveError(f"PAD has not settled within {BAND * 1e3:g} mV before {end * 1e6:g} us")
 
         # Refuse a PAD that stays put, which would read as settled at once

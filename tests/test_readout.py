@@ -76,6 +76,14 @@ def test_follow_waits_after_another_input_moves(tmp_path):
     assert figures["error1_mv"] == pytest.approx(2.0, abs=1e-6)
 
 
+def test_follow_counts_the_operating_point(tmp_path):
+    print("PAD is 16 mV off at the operating point, which the run starts from, and 15 mV off later under code 0")
+    columns = follow_columns((0.015, 0.002, 0.003, 0.004))
+    columns["v(pad)"] = columns["v(pad)"] + np.where(columns["time"] < 98e-6, 0.001, 0.0)
+    figures = readout.follow(load_follow(write(tmp_path / "follow.txt", columns)))
+    assert figures["error0_mv"] == pytest.approx(16.0, abs=1e-6)
+
+
 def test_follow_fails_when_a_code_is_never_held(tmp_path):
     print("the run ends 50 us after code 3 is selected")
     path = write(tmp_path / "follow.txt", follow_columns((0.001, 0.002, 0.003, 0.004), points=3 * WINDOW + 26))
@@ -146,6 +154,17 @@ def test_settle_fails_when_pad_is_still_moving(tmp_path):
     path = write(tmp_path / "settle.txt", settle_columns(460.0, 12.0))
     with pytest.raises(WaveError, match="has not settled"):
         readout.settle(load_settle(path))
+
+
+def test_settle_fails_when_pad_rings_at_the_end(tmp_path):
+    print("PAD rings by 15 mV through the last tenth before the fall, back on its final value at the last point")
+    columns = settle_columns(12.0, 12.0)
+    time = columns["time"]
+    rise, fall = (STEP + 0.5) * 1e-8, (STEP + GAP + 0.5) * 1e-8
+    ringing = (time > fall - (fall - rise) / 10) & (time < fall)
+    columns["v(pad)"] = columns["v(pad)"] + np.where(ringing, 0.015 * np.sin(2 * math.pi * (time - fall) / 2e-6), 0.0)
+    with pytest.raises(WaveError, match="has not settled"):
+        readout.settle(load_settle(write(tmp_path / "settle.txt", columns)))
 
 
 def test_settle_fails_without_a_falling_step(tmp_path):
