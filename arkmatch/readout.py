@@ -23,7 +23,7 @@ BAND = 0.01
 # Follower range: the pixels' lowest trough less 0.1 V, which is under VSS, to their highest peak and 0.1 V (V)
 RANGE = (0.0, 1.6)
 
-STATES = 7
+STATES = 8
 
 
 def codes(found):
@@ -170,7 +170,7 @@ def leakage(paths):
 
 
 def rate_shift(folder):
-    """{shift_pct, rate_N_hz}: the largest change of the rate from state 0, the pixel alone, over states 1 to 6."""
+    """{shift_pct, rate_N_hz}: the largest change of the rate from state 0, the pixel alone, over the other states."""
     rates = []
     for state in range(STATES):
         found = waves.load(Path(folder) / f"rate_{state}", waves.MEASURES["rate"][1])

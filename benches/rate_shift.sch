@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Spike rate with the readout attached} -760 -400 0 0 0.6 0.6 {}
-T {Figures: shift_pct, the largest change of rate_hz from the pixel alone over the six readout states, with 4 pA} -760 -340 0 0 0.35 0.35 {}
+T {Figures: shift_pct, the largest change of rate_hz from the pixel alone over the seven readout states, with 4 pA} -760 -340 0 0 0.35 0.35 {}
 C {vsource.sym} -720 -100 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} -720 -130 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -720 -70 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -15,7 +15,7 @@ C {lab_pin.sym} -560 -70 0 0 {name=l4 sig_type=std_logic lab=0}
 C {vsource.sym} -440 -100 0 0 {name=Ven value="\{en_on*vdd\}" savecurrent=false}
 C {lab_pin.sym} -440 -130 0 0 {name=l135 sig_type=std_logic lab=en}
 C {lab_pin.sym} -440 -70 0 0 {name=l185 sig_type=std_logic lab=0}
-C {vsource.sym} -320 -100 0 0 {name=Vsel0 value="\{sel_other*vdd\}" savecurrent=false}
+C {vsource.sym} -320 -100 0 0 {name=Vsel0 value="pulse(\{sel_other*vdd\} \{(sel_other + toggle)*vdd\} 5m 1u 1u 10m 20m)" savecurrent=false}
 C {lab_pin.sym} -320 -130 0 0 {name=l136 sig_type=std_logic lab=sel0}
 C {lab_pin.sym} -320 -70 0 0 {name=l186 sig_type=std_logic lab=0}
 C {vsource.sym} -200 -100 0 0 {name=Vsel1 value="0" savecurrent=false}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 200 -130 0 0 {name=l35 sig_type=std_logic lab=0}
 C {code_shown.sym} 100 -100 0 0 {name=pixel only_toplevel=false value=".include ../build/views/pixel.spice"}
 C {code_shown.sym} -760 260 0 0 {name=sim only_toplevel=false value="* The readout reaches VM through Rlink, 1 ohm when attached and 1e18 ohm for the pixel alone.
 * Its other inputs and PAD are driven to VSS or VDD, and SEL selects VM's channel 0 or channel 1.
-.param iph=4p attached=0 en_on=0 sel_other=0 high=0
+.param iph=4p attached=0 en_on=0 sel_other=0 high=0 toggle=0
 Rlink vm link \{1 + (1 - attached)*1e18\}
 Vvm1 vm1 0 \{high*vdd\}
 Vvm2 vm2 0 \{high*vdd\}
@@ -73,19 +73,24 @@ Vpad pad 0 \{high*vdd\}
 .control
 set wr_singlescale
 set wr_vecnames
-* States 1 and 2 have EN low, 3 and 4 select channel 0, 5 and 6 select channel 1; even states drive VDD
-foreach state 0 1 2 3 4 5 6
+* States 1 and 2 have EN low, 3 and 4 select channel 0, 5 and 6 select channel 1; even states drive VDD.
+* State 7 switches SEL0 every 10 ms, between channel 0 and channel 1.
+foreach state 0 1 2 3 4 5 6 7
   alterparam attached=1
   alterparam en_on=1
   alterparam sel_other=0
   alterparam high=0
+  alterparam toggle=0
   if $state eq 0
     alterparam attached=0
   end
   if $state lt 3
     alterparam en_on=0
   end
-  if $state gt 4
+  if $state eq 5
+    alterparam sel_other=1
+  end
+  if $state eq 6
     alterparam sel_other=1
   end
   if $state eq 2
@@ -96,6 +101,9 @@ foreach state 0 1 2 3 4 5 6
   end
   if $state eq 6
     alterparam high=1
+  end
+  if $state eq 7
+    alterparam toggle=1
   end
   reset
   * End each run at the third rise of VAP, as the rate bench does

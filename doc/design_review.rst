@@ -7,7 +7,7 @@ Runs named below:
 
 * **Sign-off T**, **Sign-off R**, **Corners E**, **Load L**, **Probe S**, **Split X** and **Floor B** are described in ``doc/pixel.rst``: sign-off of the current-limited pixel as ``make test`` runs it, and of an earlier state of it, the extracted pixel at sf and fs, the rate with 10 fF on VM, the schematic probes made while sizing, the supply split by device, and the null-run floor.
 * **Sign-off S** is ``signoff run signoff/pixel.toml`` on the working tree that became this commit, with the three sized cells and arkmatch's predictions, and **Sign-off P** the same at commit 51bc495, before the sizings. **MC-300** is ``make mc``'s 300-sample run of the three cells' rate decks at tt, ss and ff, and **MC-300 H** the same at commit 51bc495, both described in ``doc/budget.rst``.
-* **Follow A**, **Settle A**, **Leak A**, **Shift A**, **Crossings V** and **Input C** are described in ``doc/readout.rst``: the readout's benches through ``signoff sim`` on its schematic, the reset benches at the crossings, and the AC input capacitance of a follower.
+* **Follow A**, **Settle A**, **Leak A**, **Shift B**, **Crossings V** and **Input C** are described in ``doc/readout.rst``: the readout's benches through ``signoff sim`` on its schematic, the reset benches at the crossings, and the AC input capacitance of a follower.
 * **Probe Q** is the rate and reset benches at tt on the extracted pixel with Cm at a quarter (``tests/faults/cm_quarter.patch``), with the kit's photodiode replaced by a plain ngspice junction of the same saturation current and capacitance, and without the reset bench's rail stop. It is not a sign-off run. The same substitution on the nominal pixel read the same VM range to 0.1 mV and a rate 0.4 % higher (22.01 Hz against 21.92 Hz).
 
 First round
@@ -33,8 +33,8 @@ First round
      - Off-switch leakage into the readout's sense node moves the selected pixel's rate
      - high
      - Three deselected 2 um switches leak 0.36 pA into VM at ff, 9 % of 4 pA.
-     - The readout puts a follower on each VM, so no switch touches VM and the deselected gates leak only between follower outputs and SN, which a follower drives. VM sees only its follower's input gate, to which the kit's models give no current, so the leakage bench reads 0 pA in all eight states at every corner. The rate shift is the follower's input capacitance, 22.5 to 27.5 fF, times the pixel's sensitivity of -0.038 %/fF: -0.78 to -1.15 % by hand at ss to ff, 0.78 to 1.14 % from the rate-shift bench in its six states on the extracted pixel with the other inputs and PAD at VSS and at VDD. The layout is not drawn yet (``unbuilt:cell:readout``).
-     - Leak A, Shift A and Input C in ``doc/readout.rst`` (leakage and rate_shift benches, readout schematic), Load M
+     - The readout puts a follower on each VM, so no switch touches VM and the deselected gates leak only between follower outputs and SN, which a follower drives. VM sees only its follower's input gate, to which the kit's models give no current, so the leakage bench reads 0 pA in all eight states at every corner. The rate shift is the follower's input capacitance, 22.5 to 27.5 fF, times the pixel's sensitivity of -0.038 %/fF: -0.78 to -1.15 % by hand at ss to ff, 0.78 to 1.14 % from the rate-shift bench in its seven states on the extracted pixel with the other inputs and PAD at VSS and at VDD. The layout is not drawn yet (``unbuilt:cell:readout``).
+     - Leak A, Shift B and Input C in ``doc/readout.rst`` (leakage and rate_shift benches, readout schematic), Load M
    * - R3
      - Prediction rows judge the wrong cell, read stale predictions and mix in mean error
      - high
@@ -63,8 +63,8 @@ First round
      - Charge sharing on the readout's sense node at a select
      - medium
      - Selecting a pixel whose VM differs by 3.2 V steps VM by about 0.18 V.
-     - SN is shared by follower outputs only, so charge sharing at a select disturbs a follower, which recovers, and not a VM. Break-before-make decoding closes a gate only after its slow pull-up has risen and opens it at once. The injection bench selects and releases each channel against channel 1 with its input at 0 V and at VDD: 0.29 to 0.41 mV on a floating VM. The first interval after a select, and after EN rises, is not valid, and the README says so.
-     - Settle A in ``doc/readout.rst`` (injection bench, schematic)
+     - SN is shared by follower outputs only, so charge sharing at a select disturbs a follower, which recovers, and not a VM. Break-before-make decoding closes a gate only after its slow pull-up has risen and opens it at once. The injection bench selects and releases each channel against channel 1 with its input at 0 V and at VDD: 0.29 to 0.41 mV on a floating VM. The rate bench with SEL switching every 10 ms (state 7 of the rate-shift bench) ran at the same rate as with SEL held, to five digits. The first interval after a select, and after EN rises, is not valid, and the README says so.
+     - Settle A and Shift B in ``doc/readout.rst`` (injection and rate_shift benches, schematic)
    * - R8
      - Charge injection of a 2 um readout switch
      - low
@@ -107,8 +107,8 @@ Second round
      - Follower input gates of tens of femtofarads, and an unpowered input that inverts
      - medium
      - An unpowered follower's input loads VM with its whole oxide, about 4.4 % of rate shift.
-     - EN low pulls IBIAS to VDD, which turns off every tail, and pulls each input pair's common source to VSS, with the wells at VDD. The gate at 0 to 3.3 V is then never below its source, so the channel cannot invert, and VM sees 23.7 to 27.5 fF of the gate's 143 fF of oxide. The rate moves by 0.78 to 1.14 % with EN low, and by slightly less with EN high (Shift A), against 3 %. The budget by hand is in ``doc/readout.rst``.
-     - Shift A and Input C in ``doc/readout.rst``
+     - EN low pulls IBIAS to VDD, which turns off every tail, and pulls each input pair's common source to VSS, with the wells at VDD. The gate at 0 to 3.3 V is then never below its source, so the channel cannot invert, and VM sees 23.7 to 27.5 fF of the gate's 143 fF of oxide. The rate moves by 0.78 to 1.14 % with EN low, and by 0.75 to 1.09 % with EN high (Shift B), against 3 %. The budget by hand is in ``doc/readout.rst``.
+     - Shift B and Input C in ``doc/readout.rst``
    * - R13
      - The limiter moves the crowbar current into the second inverter
      - medium

@@ -85,7 +85,7 @@ Each bench deck is netlisted from its schematic in ``benches/`` and instantiates
      - operating points with EN low and high, channel 0 or channel 1 selected, and the other inputs and PAD both at VSS or both at VDD, with VM0 at 0.8 V
      - ``leak_pa``, the largest current of the four VM sources
    * - rate_shift
-     - the rate bench on the extracted pixel, alone (state 0) and with VM on channel 0 in six states: EN low (1, 2), channel 0 selected (3, 4), channel 1 selected (5, 6), each with the other inputs and PAD at VSS and at VDD
+     - the rate bench on the extracted pixel, alone (state 0) and with VM on channel 0 in seven states: EN low (1, 2), channel 0 selected (3, 4), channel 1 selected (5, 6), each with the other inputs and PAD at VSS and at VDD, and SEL0 switching every 10 ms between channel 0 and channel 1 (7)
      - ``shift_pct``, the largest change from state 0, and ``rate_N_hz``
    * - injection
      - VM0, VM2 and VM3 float on 145 fF at 0.5, 1.4 and 3.0 V. EN rises at 10 us, then each channel is selected and released against channel 1, whose input is held at 0 V and then at VDD
@@ -99,7 +99,7 @@ Each bench deck is netlisted from its schematic in ``benches/`` and instantiates
 
 The ramp of the follow bench runs downwards. A sample whose offset is negative clips PAD at VSS near 0 V, and an upward ramp timed the follower's recovery from that clip as error: Follow U read 22.9 mV at 0.03 V for a sample whose steady error was 9.3 mV, where the downward ramp reads 16.2 mV at worst over all samples.
 
-These figures are from ``signoff sim`` on the readout's schematic (Follow A, Settle A, Leak A and Shift A below). Shift A simulates the extracted pixel. The schematic items of ``signoff run`` in CI-5349df0 read the same figures, to all printed digits.
+These figures are from ``signoff sim`` on the readout's schematic (Follow A, Settle A, Leak A and Shift B below). Shift B simulates the extracted pixel. The schematic items of ``signoff run`` in CI-5349df0 read the same figures as Follow A, Settle A, Leak A and Shift A, to all printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ These figures are from ``signoff sim`` on the readout's schematic (Follow A, Set
    * - rate_shift (shift_pct)
      - at most 3 %
      - 0.94 / 0.78 / 1.14 %
-     - Shift A
+     - Shift B
    * - pad_error, 20 samples
      - at most 20 mV
      - worst 16.17 mV (ff, sample 13)
@@ -137,7 +137,7 @@ EN's rise moves each floating VM once, by 58 mV at most on 145 fF in the first s
 Hand checks
 -----------
 
-Rate shift. An AC analysis of the readout's VM0 at 100 Hz and tt (Input C) read an input capacitance of 23.7 to 27.5 fF with EN low and 22.5 to 26.2 fF with EN high, for VM from 0.3 to 1.3 V. That is about 17 % of the input gate's 143 fF of oxide (48 um2 at 2.97 fF/um2 for 11.6 nm). The pixel's rate moves by -0.38 % for 10 fF on VM at tt (Load M in ``doc/pixel.rst``), so 25 fF gives about -0.95 %. At ss and ff the sensitivity is -0.31 and -0.46 % for 10 fF, which gives -0.78 and -1.15 %. The rate-shift bench read 0.94, 0.78 and 1.14 % at tt, ss and ff, all in state 1 or 2, with EN low (Shift A). The pixel alone ran at 22.41, 19.72 and 25.62 Hz, as in Sign-off S.
+Rate shift. An AC analysis of the readout's VM0 at 100 Hz and tt (Input C) read an input capacitance of 23.7 to 27.5 fF with EN low and 22.5 to 26.2 fF with EN high, for VM from 0.3 to 1.3 V. That is about 17 % of the input gate's 143 fF of oxide (48 um2 at 2.97 fF/um2 for 11.6 nm). The pixel's rate moves by -0.38 % for 10 fF on VM at tt (Load M in ``doc/pixel.rst``), so 25 fF gives about -0.95 %. At ss and ff the sensitivity is -0.31 and -0.46 % for 10 fF, which gives -0.78 and -1.15 %. The rate-shift bench read 0.94, 0.78 and 1.14 % at tt, ss and ff, all in state 1 or 2, with EN low (Shift B). With EN high the shift was 0.90, 0.75 and 1.09 %, the same in states 3 to 7 to five digits, so switching SEL every 10 ms moved the rate by nothing that the bench resolves. The pixel alone ran at 22.41, 19.72 and 25.62 Hz, as in Sign-off S.
 
 Settling. The pad buffer's X node slews at its tail current over CC, 0.5 uA / 1.0 pF = 0.5 V/us, and PAD can rise at M7's 8 uA over 10.2 pF = 0.78 V/us, so a 1 V step slews for about 2 us. The closed loop then settles with a time constant of CC / gm1, 1.0 pF over 6.9 uS (0.25 uA per side in weak inversion at n = 1.4) or 0.15 us, and 4.6 of those take the last 1 V to 10 mV in 0.67 us. The sum is 2.7 us, against 2.8 to 3.0 us in Settle A.
 
@@ -149,7 +149,8 @@ Runs
 * **Follow A**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --schematic --samples 20`` on this commit's readout. The bench's time step is held to 10 us. With 5 us, in CI-5349df0, the worst figure was the same to all printed digits and the run took 38 % more processor time.
 * **Follow U**: the same with the follow bench's ramp running upwards, on the same readout.
 * **Settle A**: ``signoff sim signoff/pixel.toml settle injection --corner tt,ss,ff --schematic`` on this commit's readout.
-* **Shift A**: ``signoff sim signoff/pixel.toml rate_shift --corner tt`` and then ``--corner ss,ff`` on this commit, which simulate the readout's schematic and the extracted pixel.
+* **Shift B**: ``signoff sim signoff/pixel.toml rate_shift --corner tt,ss,ff`` on this commit, which simulates the readout's schematic and the extracted pixel.
+* **Shift A**: the same at commit 5349df0, before state 7 was added, read 0.938, 0.777 and 1.138 % at tt, ss and ff.
 * **Leak A**: ``signoff sim signoff/pixel.toml rate_shift leakage --corner tt,ss,ff --schematic`` on this commit. Its rate_shift figures (0.82, 0.67 and 1.03 %) are of the pixel's schematic, and are not used.
 * **Injection P**: the injection bench at tt, ss and ff on the first sizing of the followers (input pair 6/4 um, mirror 12/2 um, pad buffer pair 12/4 um and mirror 16/2 um).
 * **Input C**: the AC analysis above, a scratch deck of the readout's schematic netlist at tt.

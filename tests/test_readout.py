@@ -357,29 +357,29 @@ def rate_file(path, falls, stop=0.22):
 
 
 def rate_folder(folder, shifts):
-    """rate_0 to rate_6, state 0 at 20 Hz and each other state's rate shifted by shifts[state - 1] percent."""
+    """rate_0 to rate_7, state 0 at 20 Hz and each other state's rate shifted by shifts[state - 1] percent."""
     for state, shift in enumerate([0.0, *shifts]):
         rate_file(folder / f"rate_{state}", [10e-3, 10e-3 + 1 / (20 * (1 + shift / 100))])
     return folder
 
 
 @pytest.mark.parametrize("shifts, worst", [
-    ((3.1, 0.5, 0.5, 0.5, 0.5, 1.0), 3.1),
-    ((1.0, 0.5, 0.5, 0.5, 0.5, -3.1), 3.1),
-    ((-2.9, 0.5, 0.5, 0.5, 0.5, 1.0), 2.9),
-    ((1.0, 0.5, 0.5, 0.5, 0.5, 2.9), 2.9),
+    ((3.1, 0.5, 0.5, 0.5, 0.5, 0.5, 1.0), 3.1),
+    ((1.0, 0.5, 0.5, 0.5, 0.5, 0.5, -3.1), 3.1),
+    ((-2.9, 0.5, 0.5, 0.5, 0.5, 0.5, 1.0), 2.9),
+    ((1.0, 0.5, 0.5, 0.5, 0.5, 0.5, 2.9), 2.9),
 ])
 def test_rate_shift_takes_the_largest_change(tmp_path, shifts, worst):
-    print(f"rate shifted by {shifts[0]} % in state 1 and {shifts[-1]} % in state 6")
+    print(f"rate shifted by {shifts[0]} % in state 1 and {shifts[-1]} % in state 7")
     figures = readout.rate_shift(rate_folder(tmp_path, shifts))
     assert figures["rate_0_hz"] == pytest.approx(20.0, rel=1e-9)
-    assert figures["rate_6_hz"] == pytest.approx(20 * (1 + shifts[-1] / 100), rel=1e-9)
+    assert figures["rate_7_hz"] == pytest.approx(20 * (1 + shifts[-1] / 100), rel=1e-9)
     assert figures["shift_pct"] == pytest.approx(worst, abs=1e-6)
 
 
 def test_rate_shift_fails_without_a_state(tmp_path):
     print("rate_4 is missing")
-    rate_folder(tmp_path, (1.0,) * 6)
+    rate_folder(tmp_path, (1.0,) * 7)
     (tmp_path / "rate_4").unlink()
     with pytest.raises(WaveError, match="rate_4: can't read"):
         readout.rate_shift(tmp_path)
@@ -387,7 +387,7 @@ def test_rate_shift_fails_without_a_state(tmp_path):
 
 def test_rate_shift_fails_when_a_state_gives_no_period(tmp_path):
     print("the pixel of state 3 fires once")
-    rate_folder(tmp_path, (1.0,) * 6)
+    rate_folder(tmp_path, (1.0,) * 7)
     rate_file(tmp_path / "rate_3", [10e-3])
     with pytest.raises(WaveError, match="state 3: the pixel gave no period"):
         readout.rate_shift(tmp_path)
@@ -395,7 +395,7 @@ def test_rate_shift_fails_when_a_state_gives_no_period(tmp_path):
 
 def test_rate_shift_command_prints_figures(tmp_path, capsys):
     print("python3 -m arkmatch.readout rate_shift")
-    assert readout.main(["rate_shift", str(rate_folder(tmp_path, (1.0, 0.5, 0.5, 0.5, 0.5, 3.1)))]) == 0
+    assert readout.main(["rate_shift", str(rate_folder(tmp_path, (1.0, 0.5, 0.5, 0.5, 0.5, 0.5, 3.1)))]) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["shift_pct"] == pytest.approx(3.1, abs=1e-6)
     assert figures["rate_1_hz"] == pytest.approx(20.2, rel=1e-9)
@@ -422,7 +422,7 @@ def test_command_fails_on_a_garbled_file(tmp_path, capsys, measure):
 
 def test_command_fails_on_a_garbled_rate_file(tmp_path, capsys):
     print("rate_2 is not a wrdata file")
-    rate_folder(tmp_path, (1.0,) * 6)
+    rate_folder(tmp_path, (1.0,) * 7)
     (tmp_path / "rate_2").write_text("garbage\n")
     assert readout.main(["rate_shift", str(tmp_path)]) == 1
     assert "Error: rate_shift: " in capsys.readouterr().out
