@@ -32,7 +32,7 @@ The readout lets you watch any of four pixels' membrane nodes at one analog pad 
 Circuit
 -------
 
-Every follower is ``xschem/follower.sch``, a two-stage Miller amplifier with its output tied to its inverting input. The pfet input pair feeds an nfet mirror, the nfet M6 is the output stage with the pfet current source M7, and the MiM CC compensates between the first stage's output X and OUT. The input pair's wells sit at VDD. A single-stage follower was tried first: its gain of about 300 left 3 mV of error per volt and 8 mV at 0.1 V from each stage, too much for two stages in series inside 20 mV. The two stages keep the systematic error of the pair of followers under 1 mV between 0.05 and 1.6 V.
+Every follower is ``xschem/follower.sch``, a two-stage Miller amplifier with its output tied to its inverting input. The pfet input pair feeds an nfet mirror, the nfet M6 is the output stage with the pfet current source M7, and the MiM CC compensates between the first stage's output X and OUT. The input pair's wells sit at VDD. A single-stage follower was tried first: its gain of about 300 left 3 mV of error per volt and 8 mV at 0.1 V from each stage, too much for two stages in series inside 20 mV. With two stages, the pair of followers with no mismatch puts PAD within 1.7 to 2.4 mV of VM from 0.05 to 1.6 V at tt, ss and ff (Follow N). At VM = 0 V PAD stays 8.5 to 9.2 mV above it, because each output stage's pull-down runs out of gain as its drain nears VSS, and that floor is part of every sample's pad error.
 
 The same subcircuit serves both roles with two parameter sets:
 
@@ -148,6 +148,7 @@ Runs
 * **Crossings V**: the reset, reset_b and reset_c benches through ``signoff sim`` with a scratch configuration that adds the corners named above, on the extracted cells of commit c0e468c.
 * **Follow A**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --schematic --samples 20`` on this commit's readout. The bench's time step is held to 10 us. With 5 us, in CI-5349df0, the worst figure was the same to all printed digits and the run took 38 % more processor time.
 * **Follow U**: the same with the follow bench's ramp running upwards, on the same readout.
+* **Follow N**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --schematic --samples 0`` on commit 6c381d5, with no mismatch.
 * **Settle A**: ``signoff sim signoff/pixel.toml settle injection --corner tt,ss,ff --schematic`` on this commit's readout.
 * **Shift B**: ``signoff sim signoff/pixel.toml rate_shift --corner tt,ss,ff`` on this commit, which simulates the readout's schematic and the extracted pixel.
 * **Shift A**: the same at commit 5349df0, before state 7 was added, read 0.938, 0.777 and 1.138 % at tt, ss and ff.
