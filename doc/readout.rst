@@ -32,7 +32,7 @@ The readout lets you watch any of four pixels' membrane nodes at one analog pad 
 Circuit
 -------
 
-Every follower is ``xschem/follower.sch``, a two-stage Miller amplifier with its output tied to its inverting input. The pfet input pair feeds an nfet mirror, the nfet M6 is the output stage with the pfet current source M7, and the MiM CC compensates between the first stage's output X and OUT. The input pair's wells sit at VDD. A single-stage follower was tried first: its gain of about 300 left 3 mV of error per volt and 8 mV at 0.1 V from each stage, too much for two stages in series inside 20 mV. With two stages, the pair of followers with no mismatch puts PAD within 1.7 to 2.4 mV of VM from 0.05 to 1.6 V at tt, ss and ff (Follow N). At VM = 0 V PAD stays 8.5 to 9.2 mV above it, because each output stage's pull-down runs out of gain as its drain nears VSS, and that floor is part of every sample's pad error.
+Every follower is ``xschem/follower.sch``, a two-stage Miller amplifier with its output tied to its inverting input. The pfet input pair feeds an nfet mirror, the nfet M6 is the output stage with the pfet current source M7, and the MiM CC compensates between the first stage's output X and OUT. The input pair's wells sit at VDD. A single-stage follower was tried first: its gain of about 300 left 3 mV of error per volt and 8 mV at 0.1 V from each stage (Probe F), too much for two stages in series inside 20 mV. With two stages, the pair of followers with no mismatch puts PAD within 1.7 to 2.4 mV of VM from 0.05 to 1.6 V at tt, ss and ff (Follow N). At VM = 0 V PAD stays 8.5 to 9.2 mV above it, because each output stage's pull-down runs out of gain as its drain nears VSS, and that floor is part of every sample's pad error.
 
 The same subcircuit serves both roles with two parameter sets:
 
@@ -62,7 +62,7 @@ With EN high the readout draws 13.7 uA from VDD at tt, ss and ff, and with EN lo
 
 SEL0, SEL1 and EN are decoded by four NAND3 gates. Each channel's gate drive G passes a slow inverter whose pull-up is a 0.42/8 um pfet and whose pull-down is fast, so a gate closes only after its decoded select has stayed asserted for that rise and opens at once, which is break before make. A code that passes through another on its way (01 to 10) lasts too short a time to close that channel.
 
-The diode to VDD is 2 x 2 um and the diode to VSS 10 x 10 um. The kit's ``diode_pd2nw_05v5`` model puts its series resistance (600 pOhm at unit area, divided by the area) on the anode, which is PAD. At 10 x 10 um that conductance, about 1.7e11 S, left ngspice's solution of PAD with up to 0.4 V of numerical noise around a steady 0.8 V with no change of the supply current, and 0.16 mV at 2 x 2 um. ``diode_pw2nd_05v5`` has its resistance on the VSS side and shows no such noise at 10 x 10 um.
+The diode to VDD is 2 x 2 um and the diode to VSS 10 x 10 um. The kit's ``diode_pd2nw_05v5`` model puts its series resistance (600 pOhm at unit area, divided by the area) on the anode, which is PAD. At 10 x 10 um that conductance, about 1.7e11 S, left ngspice's solution of PAD with up to 0.4 V of numerical noise around a steady 0.8 V with no change of the supply current, and 0.16 mV at 2 x 2 um (Probe D). ``diode_pw2nd_05v5`` has its resistance on the VSS side and shows no such noise at 10 x 10 um.
 
 Follower range
 --------------
@@ -155,4 +155,6 @@ Runs
 * **Leak A**: ``signoff sim signoff/pixel.toml rate_shift leakage --corner tt,ss,ff --schematic`` on this commit. Its rate_shift figures (0.82, 0.67 and 1.03 %) are of the pixel's schematic, and are not used.
 * **Injection P**: the injection bench at tt, ss and ff on the first sizing of the followers (input pair 6/4 um, mirror 12/2 um, pad buffer pair 12/4 um and mirror 16/2 um).
 * **Input C**: the AC analysis above, a scratch deck of the readout's schematic netlist at tt.
+* **Probe F**: a scratch deck at tt, ss and ff of a five-transistor follower (input pair 6/4 um, mirror 12/2 um, 0.5 uA tail) driving four more in parallel into 10 pF, its input swept from 0 to 1.8 V, with no mismatch.
+* **Probe D**: a scratch deck at tt of the pad buffer alone, its input held at 0.8 V by a source and stepped by 10 mV, with each clamp alone at 100 um2 and the pd2nw clamp at 1, 2, 4, 10 and 25 um2, over 100 us.
 * **Supply O**: an operating point of the same scratch deck at tt, ss and ff, VM0 to VM3 at 0.8 V, channel 0 selected, with EN low and high.
