@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, kit, montecarlo, pelgrom, prediction, size, sizing
+from . import budget, flatten, kit, montecarlo, pelgrom, prediction, size, sizing
 
 
 def views(args):
@@ -28,6 +28,12 @@ def views(args):
         Path(args.tcl).parent.mkdir(parents=True, exist_ok=True)
         Path(args.tcl).write_text(sizing.tcl(chosen))
         print(f"views: {args.tcl} from {chosen.path}")
+
+
+def run_flatten(args):
+    """Expand a schematic's subcircuits into one flat subcircuit, for layout versus schematic and the layout."""
+    devices = flatten.write(args.netlist, args.cell, args.out, args.tcl)
+    print(f"flatten: {args.out} with {len(devices)} devices from {args.netlist}")
 
 
 def fit(args):
@@ -170,6 +176,12 @@ def main(argv=None):
     one.add_argument("--out", default="build/views", help="folder for the filled netlists")
     one.add_argument("--tcl", help="Tcl file of the sizes, for Magic")
     one.set_defaults(run=views)
+    six = commands.add_parser("flatten", help="expand a schematic's subcircuits into one flat subcircuit")
+    six.add_argument("--netlist", required=True, help="the schematic's hierarchical netlist")
+    six.add_argument("--cell", required=True)
+    six.add_argument("--out", required=True, help="the flat netlist")
+    six.add_argument("--tcl", help="Tcl file of the devices, for Magic")
+    six.set_defaults(run=run_flatten)
     two = commands.add_parser("fit", help="mismatch coefficients from unit-device Monte Carlo")
     two.add_argument("--count", type=int, default=800, help="copies of each geometry in its one run")
     two.add_argument("--repeats", type=int, default=1, help="runs of each geometry, each with its own seed")
@@ -231,7 +243,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (sizing.SizingError, montecarlo.MonteCarloError, pelgrom.FitError, kit.KitError, budget.BudgetError,
-            prediction.PredictionError) as error:
+            prediction.PredictionError, flatten.FlattenError) as error:
         print(f"arkmatch: {error}", file=sys.stderr)
         return 1
     return 0

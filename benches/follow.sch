@@ -44,6 +44,9 @@ Vvm0 vm0 0 pwl(0 1.6 0.1m 1.6 1.1m 0 2.2m 0 2.2001m \{vdd\} 3.3m \{vdd\} 3.3001m
 Vvm1 vm1 0 pwl(0 \{vdd\} 1.1m \{vdd\} 1.1001m 1.6 1.2m 1.6 2.2m 0 2.2001m \{vdd\} 3.3m \{vdd\} 3.3001m 0)
 Vvm2 vm2 0 pwl(0 \{vdd\} 1.1m \{vdd\} 1.1001m 0 2.2m 0 2.2001m 1.6 2.3m 1.6 3.3m 0)
 Vvm3 vm3 0 pwl(0 \{vdd\} 1.1m \{vdd\} 1.1001m 0 2.2m 0 2.2001m \{vdd\} 3.3m \{vdd\} 3.3001m 1.6 3.4m 1.6 4.4m 0)
+* The VDD clamp's model puts an inner node 1e-10 Ohm from its strap. The KLU solver converged there in every
+* run, where Sparse 1.3 once stopped at tt in the rate-shift bench.
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -45,6 +45,9 @@ C3 vm3 0 145f
 .ic v(vm0)=0.5 v(vm2)=1.4 v(vm3)=3.0
 Vvm1 vm1 0 pwl(0 0 400u 0 410u \{vdd\})
 * Codes 1 0 1 2 1 3 1 from 100 us and again from 450 us, 50 us apart
+* The VDD clamp's model puts an inner node 1e-10 Ohm from its strap. The KLU solver converged there in every
+* run, where Sparse 1.3 once stopped at tt in the rate-shift bench.
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -41,6 +41,9 @@ Vvm1 vm1 0 \{high*vdd\}
 Vvm2 vm2 0 \{high*vdd\}
 Vvm3 vm3 0 \{high*vdd\}
 Vpad pad 0 \{high*vdd\}
+* The VDD clamp's model puts an inner node 1e-10 Ohm from its strap. The KLU solver converged there in every
+* run, where Sparse 1.3 once stopped at tt in the rate-shift bench.
+.option klu
 .control
 set wr_vecnames
 foreach en 0 1

@@ -69,7 +69,9 @@ Vvm2 vm2 0 \{high*vdd\}
 Vvm3 vm3 0 \{high*vdd\}
 Vpad pad 0 \{high*vdd\}
 .ic v(vm)=0 v(xper.dy)=0 v(xper.dx)=0
-.option method=gear reltol=1e-5 abstol=1e-15 trtol=1
+* The VDD clamp's model puts an inner node 1e-10 Ohm from its strap. The KLU solver converged there in every
+* run, where Sparse 1.3 once stopped at tt in the rate-shift bench.
+.option method=gear reltol=1e-5 abstol=1e-15 trtol=1 klu
 .control
 set wr_singlescale
 set wr_vecnames

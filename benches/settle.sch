@@ -42,6 +42,9 @@ Vvm0 vm0 0 pwl(0 0.3 10u 0.3 10.01u 1.3 60u 1.3 60.01u 0.3)
 Vvm1 vm1 0 0.8
 Vvm2 vm2 0 0.8
 Vvm3 vm3 0 0.8
+* The VDD clamp's model puts an inner node 1e-10 Ohm from its strap. The KLU solver converged there in every
+* run, where Sparse 1.3 once stopped at tt in the rate-shift bench.
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

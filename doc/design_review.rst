@@ -7,7 +7,7 @@ Runs named below:
 
 * **Sign-off T**, **Sign-off R**, **Corners E**, **Load L**, **Probe S**, **Split X** and **Floor B** are described in ``doc/pixel.rst``: sign-off of the current-limited pixel as ``make test`` runs it, and of an earlier state of it, the extracted pixel at sf and fs, the rate with 10 fF on VM, the schematic probes made while sizing, the supply split by device, and the null-run floor.
 * **Sign-off S** is ``signoff run signoff/pixel.toml`` on the working tree that became this commit, with the three sized cells and arkmatch's predictions, and **Sign-off P** the same at commit 51bc495, before the sizings. **MC-300** is ``make mc``'s 300-sample run of the three cells' rate decks at tt, ss and ff, and **MC-300 H** the same at commit 51bc495, both described in ``doc/budget.rst``.
-* **Follow A**, **Settle A**, **Leak A**, **Shift B**, **Crossings V** and **Input C** are described in ``doc/readout.rst``: the readout's benches through ``signoff sim`` on its schematic, the reset benches at the crossings, and the AC input capacitance of a follower.
+* **Layout F**, **Layout S**, **Clamp N**, **Shift K**, **Probe G**, **Follow A**, **Settle A**, **Leak A**, **Shift B**, **Crossings V** and **Input C** are described in ``doc/readout.rst``: the readout's benches through ``signoff sim`` on its extracted layout and on its schematic, the VDD clamp's numerical noise, the rate-shift bench with two solvers, Netgen on a parameterised subcircuit, the reset benches at the crossings, and the AC input capacitance of a follower.
 * **Probe Q** is the rate and reset benches at tt on the extracted pixel with Cm at a quarter (``tests/faults/cm_quarter.patch``), with the kit's photodiode replaced by a plain ngspice junction of the same saturation current and capacitance, and without the reset bench's rail stop. It is not a sign-off run. The same substitution on the nominal pixel read the same VM range to 0.1 mV and a rate 0.4 % higher (22.01 Hz against 21.92 Hz).
 
 First round
@@ -33,8 +33,8 @@ First round
      - Off-switch leakage into the readout's sense node moves the selected pixel's rate
      - high
      - Three deselected 2 um switches leak 0.36 pA into VM at ff, 9 % of 4 pA.
-     - The readout puts a follower on each VM, so no switch touches VM and the deselected gates leak only between follower outputs and SN, which a follower drives. VM sees only its follower's input gate, to which the kit's models give no current, so the leakage bench reads 0 pA in all eight states at every corner. The rate shift is the follower's input capacitance, 22.5 to 27.5 fF, times the pixel's sensitivity of -0.038 %/fF: -0.78 to -1.15 % by hand at ss to ff, 0.78 to 1.14 % from the rate-shift bench in its seven states on the extracted pixel with the other inputs and PAD at VSS and at VDD. The layout is not drawn yet (``unbuilt:cell:readout``).
-     - Leak A, Shift B and Input C in ``doc/readout.rst`` (leakage and rate_shift benches, readout schematic), Load M
+     - The readout puts a follower on each VM, so no switch touches VM and the deselected gates leak only between follower outputs and SN, which a follower drives. VM sees only its follower's input gate, to which the kit's models give no current, so the leakage bench reads 0 pA in all eight states at every corner. The rate shift is the follower's input capacitance, 22.5 to 27.5 fF, times the pixel's sensitivity of -0.038 %/fF: -0.78 to -1.15 % by hand at ss to ff, 0.78 to 1.14 % from the rate-shift bench in its seven states on the readout's schematic with the other inputs and PAD at VSS and at VDD, and 0.91 to 1.32 % with the extracted readout, whose wiring adds to VM's load.
+     - Layout S, Leak A, Shift B and Input C in ``doc/readout.rst`` (leakage and rate_shift benches), Load M
    * - R3
      - Prediction rows judge the wrong cell, read stale predictions and mix in mean error
      - high
@@ -63,14 +63,14 @@ First round
      - Charge sharing on the readout's sense node at a select
      - medium
      - Selecting a pixel whose VM differs by 3.2 V steps VM by about 0.18 V.
-     - SN is shared by follower outputs only, so charge sharing at a select disturbs a follower, which recovers, and not a VM. Break-before-make decoding closes a gate only after its slow pull-up has risen and opens it at once. The injection bench selects and releases each channel against channel 1 with its input at 0 V and at VDD: 0.29 to 0.41 mV on a floating VM. The rate bench with SEL switching every 10 ms (state 7 of the rate-shift bench) ran at the same rate as with SEL held, to five digits. The first interval after a select, and after EN rises, is not valid, and the README says so.
-     - Settle A and Shift B in ``doc/readout.rst`` (injection and rate_shift benches, schematic)
+     - SN is shared by follower outputs only, so charge sharing at a select disturbs a follower, which recovers, and not a VM. Break-before-make decoding closes a gate only after its slow pull-up has risen and opens it at once. The injection bench selects and releases each channel against channel 1 with its input at 0 V and at VDD: 0.45 to 1.15 mV on a floating VM with the extracted readout. The rate bench with SEL switching every 10 ms (state 7 of the rate-shift bench) ran at the same rate as with SEL held, to five digits. The first interval after a select, and after EN rises, is not valid, and the README says so.
+     - Layout S and Shift B in ``doc/readout.rst`` (injection and rate_shift benches)
    * - R8
      - Charge injection of a 2 um readout switch
      - low
      - 4 to 19 mV on VM against the 5 mV stretch row.
-     - No switch touches VM, so a switch's channel charge lands on SN and the follower output. The injection stretch row reads 0.29 to 0.41 mV against 5 mV.
-     - Settle A in ``doc/readout.rst`` (injection bench, schematic)
+     - No switch touches VM, so a switch's channel charge lands on SN and the follower output. The injection stretch row reads 0.45 to 1.15 mV against 5 mV.
+     - Layout S in ``doc/readout.rst`` (injection bench)
    * - R9
      - Reset transistor sizes and the MiM corner spread
      - low
@@ -101,14 +101,14 @@ Second round
      - The follower range no longer matches the membrane swing
      - medium
      - A pad_error row swept from 0.3 to 3.0 V passes a follower that hides the trough.
-     - The reset bench of the three sized cells over tt, ss, ff, sf and fs and the crossings (-40 and 85 C, 3.0 and 3.6 V at sf, fs, ss and ff, and ss and ff with res and cap swapped) gave 0.082 to 1.485 V, so the follower range is 0 to 1.6 V, its low end at VSS. The follow bench sweeps it for every code with 20 mismatch samples: 16.17 mV at worst against 20 mV. The rest of the crossing study, every bench of both blocks, is still open (``unbuilt:study:crossings``).
-     - Crossings V and Follow A in ``doc/readout.rst``
+     - The reset bench of the three sized cells over tt, ss, ff, sf and fs and the crossings (-40 and 85 C, 3.0 and 3.6 V at sf, fs, ss and ff, and ss and ff with res and cap swapped) gave 0.082 to 1.485 V, so the follower range is 0 to 1.6 V, its low end at VSS. The follow bench sweeps it for every code with 20 mismatch samples: 15.89 mV at worst against 20 mV on the extracted readout. The rest of the crossing study, every bench of both blocks, is still open (``unbuilt:study:crossings``).
+     - Crossings V and Layout F in ``doc/readout.rst``
    * - R12
      - Follower input gates of tens of femtofarads, and an unpowered input that inverts
      - medium
      - An unpowered follower's input loads VM with its whole oxide, about 4.4 % of rate shift.
-     - EN low pulls IBIAS to VDD, which turns off every tail, and pulls each input pair's common source to VSS, with the wells at VDD. The gate at 0 to 3.3 V is then never below its source, so the channel cannot invert, and VM sees 23.7 to 27.5 fF of the gate's 143 fF of oxide. The rate moves by 0.78 to 1.14 % with EN low, and by 0.75 to 1.09 % with EN high (Shift B), against 3 %. The budget by hand is in ``doc/readout.rst``.
-     - Shift B and Input C in ``doc/readout.rst``
+     - EN low pulls IBIAS to VDD, which turns off every tail, and pulls each input pair's common source to VSS, with the wells at VDD. The gate at 0 to 3.3 V is then never below its source, so the channel cannot invert, and VM sees 23.7 to 27.5 fF of the gate's 143 fF of oxide. The rate moves by 0.78 to 1.14 % with EN low, and by 0.75 to 1.09 % with EN high, on the schematic (Shift B), and by 0.91 to 1.32 % with the extracted readout (Layout S), against 3 %. The budget by hand is in ``doc/readout.rst``.
+     - Layout S, Shift B and Input C in ``doc/readout.rst``
    * - R13
      - The limiter moves the crowbar current into the second inverter
      - medium
@@ -137,8 +137,8 @@ Second review of the plan
    * - C1
      - No row or bench required PAD to follow the selected pixel
      - The readout's rows only bounded disturbance, so a readout that never selects a channel, or selects the wrong one, or clips, would have met them all.
-     - The follow bench ramps each code's input over 1.6 to 0 V with the other inputs at VDD or at 0 V and holds PAD to it: 16.17 mV at worst over 20 samples at tt, ss and ff. The settle bench steps VM0 by 1 V into 10 pF and the clamps: 2.77 to 3.03 us. Both are met on the schematic, and the rows stay in ``signoff/pending`` until the layout exists.
-     - Follow A and Settle A in ``doc/readout.rst`` (``pixel:spec:pad_error``, ``pixel:spec:pad_settle``)
+     - The follow bench ramps each code's input over 1.6 to 0 V with the other inputs at VDD or at 0 V and holds PAD to it: 15.89 mV at worst over 20 samples at tt, ss and ff. The settle bench steps VM0 by 1 V into 10 pF and the clamps: 2.92 to 3.42 us. Both are met on the extracted readout.
+     - Layout F and Layout S in ``doc/readout.rst`` (pad_error, pad_settle)
    * - C2
      - The operating range could be declared closed with most of it never simulated
      - The planned crossings skipped 3.6 V, sf and fs, and ran only each block's shortest bench.
@@ -147,13 +147,39 @@ Second review of the plan
    * - C3
      - Charge sharing with the sense node made the 5 mV injection row unreachable
      - A gate that joins VM (about 145 fF) to a sense node of 6 fF at another voltage steps VM by about 0.12 V.
-     - Each VM has its own follower and the multiplexer switches the followers' outputs, so no switch joins VM to a shared node. The injection bench reads 0.29 to 0.41 mV at a select or release, inside the 5 mV row.
-     - Settle A in ``doc/readout.rst`` (injection bench, schematic)
+     - Each VM has its own follower and the multiplexer switches the followers' outputs, so no switch joins VM to a shared node. The injection bench reads 0.45 to 1.15 mV at a select or release on the extracted readout, inside the 5 mV row.
+     - Layout S in ``doc/readout.rst`` (injection bench)
    * - C4
      - The plain first inverter cannot reach the 5 nA supply row
      - The first inverter drew 332 to 547 nA, nearly all of it while VM ramped through its threshold.
      - The first stage is current-limited (R10, R13), with its bias port VB, the reset source and the feedback, before the budget and the sizings were built. The supply row is met at every corner.
      - Sign-off T (supply, stretch), Corners E
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 24 24 24
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The VDD clamp's model makes PAD's solution unreliable
+     - high
+     - The kit's ``diode_pd2nw_05v5`` puts its series resistance, about 1e-10 Ohm for 2 x 2 um, on its anode. With the anode on PAD, which only the pad buffer drives, the extracted readout's follow bench read 111.34 mV at ff, sample 11, and 9 of the other 59 samples read 2.2 to 6.8 mV more than with that resistance set to zero. The architecture took a clamp on a driven pad to be safe.
+     - The clamp hangs from PAD on a one-square metal1 strap that the layout marks as the kit's metal resistor (0.125 Ohm), so its inner node is not PAD. The follow bench then agrees with the zero-resistance model to 1.6 mV over all 60 runs. The readout's benches use ngspice's KLU solver, because Sparse 1.3 stopped in the rate-shift bench at tt with the strap. With a strap of eight squares KLU stopped too, so the solver choice is checked by the committed design's runs only.
+     - Clamp N and Shift K in ``doc/readout.rst``, every ``signoff run`` (follow and rate_shift)
+   * - P2
+     - Netgen flattens a subcircuit with its default parameters
+     - medium
+     - The followers are one subcircuit with two parameter sets. In a probe of two instances of one parameterised subcircuit, Netgen compared both flattened devices with the subcircuit's default sizes (Probe G), so LVS of the readout would fail on sizes.
+     - ``python -m arkmatch flatten`` expands the readout into one flat subcircuit with each instance's parameters, and sign-off takes that as the readout's schematic. The layout generator draws from the same devices.
+     - Probe G in ``doc/readout.rst``, ``tests/test_flatten.py``, sign-off's lvs
 
 Rate against a hand calculation
 -------------------------------

@@ -1,7 +1,7 @@
 Readout
 =======
 
-The readout lets you watch any of four pixels' membrane nodes at one analog pad without moving their rate. Each VM drives the input of its own unity-gain follower, a 4:1 multiplexer of transmission gates puts one follower's output on the sense node SN, and a pad buffer copies SN to PAD. No switch touches a VM node, so a pixel sees only its follower's input gate whatever is selected. The schematic is ``xschem/readout.sch``, and its layout is not drawn yet.
+The readout lets you watch any of four pixels' membrane nodes at one analog pad without moving their rate. Each VM drives the input of its own unity-gain follower, a 4:1 multiplexer of transmission gates puts one follower's output on the sense node SN, and a pad buffer copies SN to PAD. No switch touches a VM node, so a pixel sees only its follower's input gate whatever is selected. The schematic is ``xschem/readout.sch``, and the layout generator ``layout/readout.tcl`` draws it.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ The readout lets you watch any of four pixels' membrane nodes at one analog pad 
      - bias: the tester sinks 1 uA from the diode-connected pfet MB
    * - PAD
      - analog output
-     - pad buffer output, clamped by a ``diode_pw2nd_05v5`` to VSS and a ``diode_pd2nw_05v5`` to VDD
+     - pad buffer output on a 64 um bond pad, clamped by a ``diode_pw2nd_05v5`` to VSS and, through a metal1 strap, a ``diode_pd2nw_05v5`` to VDD
 
 Circuit
 -------
@@ -62,12 +62,36 @@ With EN high the readout draws 13.7 uA from VDD at tt, ss and ff, and with EN lo
 
 SEL0, SEL1 and EN are decoded by four NAND3 gates. Each channel's gate drive G passes a slow inverter whose pull-up is a 0.42/8 um pfet and whose pull-down is fast, so a gate closes only after its decoded select has stayed asserted for that rise and opens at once, which is break before make. A code that passes through another on its way (01 to 10) lasts too short a time to close that channel.
 
-The diode to VDD is 2 x 2 um and the diode to VSS 10 x 10 um. The kit's ``diode_pd2nw_05v5`` model puts its series resistance (600 pOhm at unit area, divided by the area) on the anode, which is PAD. At 10 x 10 um that conductance, about 1.7e11 S, left ngspice's solution of PAD with up to 0.4 V of numerical noise around a steady 0.8 V with no change of the supply current, and 0.16 mV at 2 x 2 um (Probe D). ``diode_pw2nd_05v5`` has its resistance on the VSS side and shows no such noise at 10 x 10 um.
+The diode to VSS is 10 x 10 um and the diode to VDD 2 x 2 um. The kit's ``diode_pd2nw_05v5`` model puts its series resistance (600 pOhm at unit area, divided by the area) on the anode, so the diode adds an inner node that a conductance of billions of siemens ties to its anode net. On PAD, which only the pad buffer drives, ngspice then resolves PAD to a few millivolts at best. At 10 x 10 um that left up to 0.4 V of numerical noise around a steady 0.8 V with no change of the supply current, and 0.16 mV at 2 x 2 um (Probe D). ``diode_pw2nd_05v5`` has its resistance on the VSS side and shows no such noise at 10 x 10 um.
+
+The extracted readout showed that 2 x 2 um is not enough either (Clamp N). With the diode on PAD, the follow bench read 111.34 mV at ff, sample 11, where PAD wandered by up to 70 mV for 100 us, and 9 other samples of the 60 lay more than 2 mV above the same runs with the model's resistance set to zero. The VDD clamp therefore hangs from PAD on a metal1 strap of one square, which the layout marks as the kit's metal resistor ``res_generic_m1`` (RPADC, 0.125 Ohm), so that its inner node is no longer PAD. With the strap the follow bench agreed with the zero-resistance runs to 1.6 mV at worst over all 60 runs, which is the bench's own spread between solvers. The strap changes nothing that the clamp does. In the rate-shift bench, which holds PAD with a source, ngspice's default Sparse 1.3 solver stopped at tt ('Timestep too small' at 90.2 ms in state 2), and the KLU solver ran every corner, with rates within 0.01 % of Sparse 1.3's at ss and ff (Shift K), so the readout's five benches use KLU.
 
 Follower range
 --------------
 
 The range is the reset bench's lowest trough to its highest peak over every corner and crossing, with 0.1 V of margin. Over the three pixel cells at tt, ss, ff, sf and fs at 27 C and 3.3 V, and at sf, fs, ss and ff at -40 and 85 C and at 3.0 and 3.6 V, and ss with res and cap low and ff with them high (Crossings V below), VM ran from 0.082 V (pixel, sf, 85 C, 3.6 V) to 1.485 V (pixel_c, fs, -40 C, 3.6 V). The follow bench therefore sweeps 0 to 1.6 V: the low end cannot go under VSS.
+
+Layout
+------
+
+``layout/readout.tcl`` draws the readout in Magic from the flat schematic. Netgen gives a subcircuit's devices the defaults of its parameters when it flattens one, so the followers' two parameter sets would not survive layout versus schematic. ``python -m arkmatch flatten`` therefore expands the schematic's netlist into one flat subcircuit (``build/views/readout.spice``), which sign-off's LVS compares and simulates, and writes its devices as a Tcl array for the generator. Every device comes from the kit's Magic generators with its own guard ring. A transistor wider than 8 um is folded into fingers of equal width, and the pad buffer's sixteen output sources are two rows of eight fingers.
+
+The devices stand in five rows, from the bottom: the select logic's nfets, its pfets with the bias, the followers' nfets with the clamps, their pfets, and the compensation capacitors. Each column holds one follower over the select logic of its own channel, with its capacitor above it. Gates leave each device upwards on metal1 and sources, drains and guard rings downwards. In the channel between two rows every net takes a metal2 track, the pins that rise into the channel below those that fall into it, and nets that span channels, or reach one from both sides, run on metal3 trunks. VDD, VSS and PAD run 1 um wide. The capacitors' plates come down on metal4 to vias 1.6 um under their bottom plates, clear of the MiM rules' 1.34 um to other metal3. The bond pad is 64 x 64 um of metal5 over a metal4 plate, with a 60 x 60 um passivation opening, and joins PAD's trunk on a 3 um metal4 strap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Figure, from the GDS of ``make views``
+     - Value
+   * - bounding box, the pad included
+     - 345.8 x 95.6 um, 33,040 um2
+   * - bond pad
+     - 64 x 64 um metal5, 60 x 60 um opening
+   * - clamps
+     - ``diode_pw2nd_05v5`` 10 x 10 um, ``diode_pd2nw_05v5`` 2 x 2 um on a 1 x 1 um metal1 strap
+
+The layout passes sign-off's DRC, LVS and extraction. ``layout/check.py`` finds on PAD a ``diode_pw2nd_05v5`` of 100 um2 to VSS and a ``diode_pd2nw_05v5`` of 4 um2 to VDD, as the schematic gives, and Magic's antenna check finds no violation over its 143 devices.
 
 Benches and figures
 -------------------
@@ -99,7 +123,7 @@ Each bench deck is netlisted from its schematic in ``benches/`` and instantiates
 
 The ramp of the follow bench runs downwards. A sample whose offset is negative clips PAD at VSS near 0 V, and an upward ramp timed the follower's recovery from that clip as error: Follow U read 22.9 mV at 0.03 V for a sample whose steady error was 9.3 mV, where the downward ramp reads 16.2 mV at worst over all samples.
 
-These figures are from ``signoff sim`` on the readout's schematic (Follow A, Settle A, Leak A and Shift B below). Shift B simulates the extracted pixel. The schematic items of ``signoff run`` in CI-5349df0 read the same figures as Follow A, Settle A, Leak A and Shift A, to all printed digits.
+These figures are from ``signoff sim`` on the extracted readout and pixel (Layout F and Layout S below), as ``signoff run`` simulates them.
 
 .. list-table::
    :header-rows: 1
@@ -112,38 +136,45 @@ These figures are from ``signoff sim`` on the readout's schematic (Follow A, Set
    * - mux_leakage (leak_pa)
      - at most 0.5 pA
      - 0 / 0 / 0 pA
-     - Leak A
+     - Layout S
    * - rate_shift (shift_pct)
      - at most 3 %
-     - 0.94 / 0.78 / 1.14 %
-     - Shift B
+     - 1.09 / 0.91 / 1.32 %
+     - Layout S
    * - pad_error, 20 samples
      - at most 20 mV
-     - worst 16.17 mV (ff, sample 13)
-     - Follow A
+     - worst 15.89 mV (tt, sample 3), 7.31 mV at best
+     - Layout F
    * - pad_settle
      - at most 20 us
-     - 2.77 to 3.03 us
-     - Settle A
+     - 3.02 / 3.42 / 2.92 us
+     - Layout S
    * - injection (stretch)
      - at most 5 mV
-     - 0.29 to 0.41 mV
-     - Settle A
+     - 0.45 / 0.69 / 1.15 mV
+     - Layout S
+
+On the schematic the same benches read 0.94 / 0.78 / 1.14 % of rate shift, 16.17 mV of pad error, 2.77 to 3.03 us of settling and 0.29 to 0.41 mV of injection (Follow A, Settle A and Shift B). The schematic's pad error carries the clamp's numerical noise described above, because its VDD clamp still sat on PAD then.
 
 The kit's 5 V transistor models give a gate no current, so every VM current reads exactly 0 in the leakage bench.
 
-EN's rise moves each floating VM once, by 58 mV at most on 145 fF in the first sizing of the followers (Injection P) and by 92 mV in the sizing above (Settle A, ff). The tester must let a pixel fire once after EN rises before its period counts, and likewise the first interval after a select.
+EN's rise moves each floating VM once, by 58 mV at most on 145 fF in the first sizing of the followers (Injection P), by 92 mV in the sizing above on the schematic (Settle A, ff) and by 105.6 to 106.1 mV on the extracted readout (Layout S). The tester must let a pixel fire once after EN rises before its period counts, and likewise the first interval after a select.
 
 Hand checks
 -----------
 
 Rate shift. An AC analysis of the readout's VM0 at 100 Hz and tt (Input C) read an input capacitance of 23.7 to 27.5 fF with EN low and 22.5 to 26.2 fF with EN high, for VM from 0.3 to 1.3 V. That is about 17 % of the input gate's 143 fF of oxide (48 um2 at 2.97 fF/um2 for 11.6 nm). The pixel's rate moves by -0.38 % for 10 fF on VM at tt (Load M in ``doc/pixel.rst``), so 25 fF gives about -0.95 %. At ss and ff the sensitivity is -0.31 and -0.46 % for 10 fF, which gives -0.78 and -1.15 %. The rate-shift bench read 0.94, 0.78 and 1.14 % at tt, ss and ff, all in state 1 or 2, with EN low (Shift B). With EN high the shift was 0.90, 0.75 and 1.09 %, the same in states 3 to 7 to five digits, so switching SEL every 10 ms moved the rate by nothing that the bench resolves. The pixel alone ran at 22.41, 19.72 and 25.62 Hz, as in Sign-off S.
 
-Settling. The pad buffer's X node slews at its tail current over CC, 0.5 uA / 1.0 pF = 0.5 V/us, and PAD can rise at M7's 8 uA over 10.2 pF = 0.78 V/us, so a 1 V step slews for about 2 us. The closed loop then settles with a time constant of CC / gm1, 1.0 pF over 6.9 uS (0.25 uA per side in weak inversion at n = 1.4) or 0.15 us, and 4.6 of those take the last 1 V to 10 mV in 0.67 us. The sum is 2.7 us, against 2.8 to 3.0 us in Settle A.
+Settling. The pad buffer's X node slews at its tail current over CC, 0.5 uA / 1.0 pF = 0.5 V/us, and PAD can rise at M7's 8 uA over 10.2 pF = 0.78 V/us, so a 1 V step slews for about 2 us. The closed loop then settles with a time constant of CC / gm1, 1.0 pF over 6.9 uS (0.25 uA per side in weak inversion at n = 1.4) or 0.15 us, and 4.6 of those take the last 1 V to 10 mV in 0.67 us. The sum is 2.7 us, against 2.8 to 3.0 us in Settle A and 2.9 to 3.4 us on the extracted readout (Layout S).
 
 Runs
 ----
 
+* **Layout F**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --samples 20`` on the extracted readout of this commit.
+* **Layout S**: ``signoff sim signoff/pixel.toml settle injection leakage rate_shift --corner tt,ss,ff`` on the extracted readout and pixel of this commit.
+* **Clamp N**: the 60 runs of the follow bench on the extracted readout with its VDD clamp on PAD and no strap, run again with the clamp's model copied and its series resistance set to zero, and the same for the readout with the strap. The copies ran outside sign-off, with sign-off's decks and settings.
+* **Shift K**: the rate-shift bench at tt, ss and ff on the readout with the strap, with Sparse 1.3 and with KLU. With a strap of eight squares (1 Ohm) KLU stopped too, in state 4 at tt, so the solver does not make every clamp network safe.
+* **Probe G**: Netgen's ``lvs`` with the kit's setup on a scratch pair of netlists: two nfets with numeric sizes against two instances of a subcircuit whose sizes are parameters (W 2 and 8, L 1 and 3, defaults 1 and 1). It matched the circuits and reported the W and L of both devices against the defaults.
 * **CI-5349df0**: ``.ci/run`` on a clean clone of commit 5349df0 with an empty HOME.
 * **Crossings V**: the reset, reset_b and reset_c benches through ``signoff sim`` with a scratch configuration that adds the corners named above, on the extracted cells of commit c0e468c.
 * **Follow A**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --schematic --samples 20`` on this commit's readout. The bench's time step is held to 10 us. With 5 us, in CI-5349df0, the worst figure was the same to all printed digits and the run took 38 % more processor time.

@@ -9,6 +9,7 @@ T {Bias and enable} -840 -500 0 0 0.4 0.4 {}
 T {Select decoding, break before make} -40 -500 0 0 0.4 0.4 {}
 T {Followers and multiplexer} -40 20 0 0 0.4 0.4 {}
 T {Pad buffer and clamps} 1660 20 0 0 0.4 0.4 {}
+T {RPADC is the metal1 strap from PAD to the VDD clamp, drawn as the kit's metal resistor (0.125 Ohm).} 1660 60 0 0 0.3 0.3 {}
 T {Each gate closes only after its own decoded select has stayed low for the weak pull-up's delay, and opens at once.} -40 -540 0 0 0.3 0.3 {}
 T {IBIAS sinks 1 uA from the diode MB. EN low pulls IBIAS to VDD, so every tail and output current source is off.} -840 -540 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -820 -580 0 0 {name=p1 lab=VDD}
@@ -285,5 +286,8 @@ C {sky130_fd_pr/diode.sym} 2000 300 0 0 {name=DCN model=diode_pw2nd_05v5 area=10
 C {devices/lab_pin.sym} 2000 330 0 1 {name=l199 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2000 270 0 1 {name=l200 sig_type=std_logic lab=PAD}
 C {sky130_fd_pr/diode.sym} 2100 300 0 0 {name=DCP model=diode_pd2nw_05v5 area=4 perim=8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 330 0 1 {name=l201 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} 2100 330 0 1 {name=l201 sig_type=std_logic lab=PADC}
 C {devices/lab_pin.sym} 2100 270 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_generic_m1.sym} 2200 300 0 0 {name=RPADC W=1 L=1 model=res_generic_m1 mult=1}
+C {devices/lab_pin.sym} 2200 270 0 1 {name=l203 sig_type=std_logic lab=PAD}
+C {devices/lab_pin.sym} 2200 330 0 1 {name=l204 sig_type=std_logic lab=PADC}

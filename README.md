@@ -31,7 +31,7 @@ Every device size comes from the cell's sizing file, `sizings/pixel.toml` for th
 
 ## The readout
 
-Each of four VM nodes drives its own unity-gain follower, a 4:1 transmission-gate multiplexer with break-before-make decoding puts one follower's output on the sense node, and a pad buffer drives PAD, which is clamped to both rails. No switch touches VM. The followers and the pad buffer are one two-stage subcircuit, `xschem/follower.sch`, with two parameter sets in `xschem/readout.sch`. The readout's schematic meets mux_leakage, rate_shift, pad_error and pad_settle at tt, ss and ff, and its layout is not drawn yet. [doc/readout.rst](doc/readout.rst) gives the circuit, the benches, the figures and the hand checks.
+Each of four VM nodes drives its own unity-gain follower, a 4:1 transmission-gate multiplexer with break-before-make decoding puts one follower's output on the sense node, and a pad buffer drives PAD, which is clamped to both rails. No switch touches VM. The followers and the pad buffer are one two-stage subcircuit, `xschem/follower.sch`, with two parameter sets in `xschem/readout.sch`. `layout/readout.tcl` draws the readout with its own 64 x 64 um bond pad, and the extracted readout meets mux_leakage, rate_shift, pad_error and pad_settle at tt, ss and ff (Layout F and Layout S in doc/readout.rst). [doc/readout.rst](doc/readout.rst) gives the circuit, the layout, the benches, the figures and the hand checks.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -42,7 +42,13 @@ Each of four VM nodes drives its own unity-gain follower, a 4:1 transmission-gat
 | IBIAS | analog | the tester sinks 1 uA here |
 | PAD | analog output | the selected VM, within 20 mV over 0 to 1.6 V |
 
-When EN rises, each VM steps once, by up to 92 mV on 145 fF (Settle A in doc/readout.rst, ff), because the followers' input channels form. Let a pixel fire once after EN rises, and once after a select, before you time its period. A select or release moves VM by 0.29 to 0.41 mV (Settle A).
+When EN rises, each VM steps once, by up to 106 mV on 145 fF (Layout S in doc/readout.rst), because the followers' input channels form. Let a pixel fire once after EN rises, and once after a select, before you time its period. A select or release moves VM by 0.45 to 1.15 mV (Layout S).
+
+| Figure of the readout, from its GDS of `make views` | Value |
+|---|---|
+| bounding box, the pad included | 345.8 x 95.6 um, 33,040 um2 |
+| bond pad | 64 x 64 um of metal5, 60 x 60 um passivation opening |
+| clamps on PAD | `diode_pw2nd_05v5` of 10 x 10 um to VSS, `diode_pd2nw_05v5` of 2 x 2 um to VDD on a one-square metal1 strap |
 
 ## Set-up
 
@@ -51,11 +57,11 @@ Two commands do everything:
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages into `.venv`, then builds the views of the three pixel cells (netlists of the schematic and benches, the layouts, their extracted netlists and arkmatch's predictions), fits the mismatch coefficients, sizes the three cells into `build/sizings/` and prints the fixed-pattern-noise budgets |
-| `make test` | does the same but for the budget printout, runs the unit tests, runs `signoff run signoff/pixel.toml`, measures the rate bench's numerical floor and prints `signoff/pending` |
+| `make test` | does the same but for the budget printout, builds and extracts the readout, runs the layout and antenna checks, runs the unit tests, runs `signoff run signoff/pixel.toml`, measures the rate bench's numerical floor and prints `signoff/pending` |
 
 Three more targets are run outside CI. `make mc` runs the rate rows of the three cells with 300 mismatch samples at each corner and prints arkmatch's bias against them, `make mc-fit` repeats the mismatch fit with five times the samples, and `make floor` measures the numerical floor on its own, against the figures of the last `make test`.
 
-`make` needs Python 3.11 as `python3.11` (or `make BASE_PYTHON=...`) and creates `.venv` with numpy, scipy, pandas, spicelib and pytest. `.ci/run` finds Python 3.11, installs the system packages it needs and calls `make test`. Both run with an empty HOME, since xschem is given a folder of its own under `build/`.
+`make` needs Python 3.11 as `python3.11` (or `make BASE_PYTHON=...`) and creates `.venv` with numpy, scipy, pandas, spicelib, klayout and pytest. `.ci/run` finds Python 3.11, installs the system packages it needs and calls `make test`. Both run with an empty HOME, since xschem is given a folder of its own under `build/`.
 
 The project needs these tools on PATH, with the SKY130 kit in `$PDK_ROOT/sky130A`:
 
@@ -63,8 +69,8 @@ The project needs these tools on PATH, with the SKY130 kit in `$PDK_ROOT/sky130A
 |---|---|
 | xschem | schematics, symbols and testbenches, netlisted in batch mode |
 | ngspice | every simulation |
-| Magic | the layout generator and extraction |
-| Netgen, KLayout | layout versus schematic and design rules, through sign-off |
+| Magic | the layout generators, extraction and the antenna check |
+| Netgen, KLayout | layout versus schematic and design rules, through sign-off; KLayout's Python module also reads the layouts for the layout check |
 | signoff | the project's sign-off: DRC, LVS, extraction, the specification over corners and mismatch, and the planted faults |
 
 spicelib runs ngspice and reads its raw files in the unit-device Monte Carlo. The decks there are written as plain text, since each is a few hundred generated copies of one device, which is simpler to write directly than to build element by element through spicelib's netlist editor. The pixel's benches are run by sign-off, and their waveforms are read with numpy.
@@ -73,7 +79,7 @@ spicelib runs ngspice and reads its raw files in the unit-device Monte Carlo. Th
 
 `signoff run signoff/pixel.toml` judges the three pixel cells and the readout against `signoff/pixel.limits.toml`, the locked specification, and against rows of the project's own that hold pixel_b and pixel_c to a rate at 4 pA of 10 to 60 Hz and VM inside the rails. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
 
-The benches are `benches/rate`, `benches/reset` and `benches/handshake`, with `rate_b`, `reset_b`, `rate_c` and `reset_c` for the other two cells. Each deck simulates its cell with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`. The readout's benches `leakage`, `rate_shift`, `injection`, `follow` and `settle` are described in [doc/readout.rst](doc/readout.rst), and `python -m arkmatch.readout` prints their figures. Until the readout's layout is drawn, sign-off holds its schematic to its rows, and the rows themselves stay in `signoff/pending`.
+The benches are `benches/rate`, `benches/reset` and `benches/handshake`, with `rate_b`, `reset_b`, `rate_c` and `reset_c` for the other two cells. Each deck simulates its cell with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`. The readout's benches `leakage`, `rate_shift`, `injection`, `follow` and `settle` are described in [doc/readout.rst](doc/readout.rst), and `python -m arkmatch.readout` prints their figures. They use ngspice's KLU solver, because the VDD clamp's model joins an inner node to its strap through about 1e-10 Ohm, where the default solver once stopped.
 
 | Bench | Figures |
 |---|---|
@@ -124,16 +130,27 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 | open junction area | 16.92 um2 (0.72 um2 lies under the contact row) |
 | fill factor | 3.53 % (open junction area over the bounding box) |
 
+`layout/readout.tcl` draws the readout from its flat schematic, which `python -m arkmatch flatten` writes, because Netgen gives a flattened subcircuit's devices their default parameters. Its devices stand in rows, each column a follower over its own select logic, and its nets run on metal2 tracks between the rows and metal3 trunks across them. Both generators share the drawing procedures of `layout/draw.tcl`.
+
+Sign-off's LVS takes taps for wires and it does not run the kit's antenna rules, so `make test` runs two checks of the project's own on every layout first:
+
+| Check | Command | Fails with |
+|---|---|---|
+| layout | `make layout-check` runs `layout/check.py`: in each pixel cell, a closed ring of substrate tap on VSS around every diffusion of VM; in the readout, on PAD, a `diode_pw2nd_05v5` to VSS and a `diode_pd2nw_05v5` to VDD of at least the schematic's areas | "guard ring" or "pad clamp" |
+| antenna | `make antenna` runs `layout/antenna.py`, which runs Magic's `antennacheck` through `layout/antenna.tcl` | "antenna" |
+
+Each check prints what it found and fails on a missing or garbled GDS as on a fault. The planted faults no_guard_ring and no_pad_clamps patch the generators so that `make layout-check` must fail.
+
 ## Folders
 
 | Folder | Contents |
 |---|---|
-| `arkmatch/` | the Python package: sizing files, bench measures, the numerical floor, kit includes, unit-device Monte Carlo and Pelgrom fits, the budget, predictions and the Monte Carlo bias |
+| `arkmatch/` | the Python package: sizing files, the readout's flat netlist, bench measures, the numerical floor, kit includes, unit-device Monte Carlo and Pelgrom fits, the budget, predictions and the Monte Carlo bias |
 | `mismatch/` | the fitted mismatch coefficients, generated by `make fit` |
 | `xschem/` | schematics and symbols of the pixel, the readout and its follower |
 | `benches/` | testbench schematics, the periphery with its bias, and the ngspice decks that sign-off runs |
 | `sizings/` | the sizer's plan, and the sizing of each pixel cell that `arkmatch size` wrote |
-| `layout/` | Magic Tcl generators |
+| `layout/` | Magic Tcl generators of the pixel cells and the readout, their shared drawing procedures, the layout check and the antenna check |
 | `signoff/` | `pixel.toml`, the locked `pixel.limits.toml` and `pending` |
 | `doc/` | the pixel's design and figures, the readout, the mismatch coefficients, the fixed-pattern-noise budget, sizing to a target, and the design review table |
 | `tests/` | pytest tests, `cases/`, `fixtures/` and `faults/` (planted patches) |
