@@ -74,7 +74,7 @@ The range is the reset bench's lowest trough to its highest peak over every corn
 Layout
 ------
 
-``layout/readout.tcl`` draws the readout in Magic from the flat schematic. Netgen gives a subcircuit's devices the defaults of its parameters when it flattens one, so the followers' two parameter sets would not survive layout versus schematic. ``python -m arkmatch flatten`` therefore expands the schematic's netlist into one flat subcircuit (``build/views/readout.spice``), which sign-off's LVS compares and simulates, and writes its devices as a Tcl array for the generator. Every device comes from the kit's Magic generators with its own guard ring. A transistor wider than 8 um is folded into fingers of equal width, and the pad buffer's sixteen output sources are two rows of eight fingers.
+``layout/readout.tcl`` draws the readout in Magic from the flat schematic. Netgen gives a subcircuit's devices the defaults of its parameters when it flattens one, so the followers' two parameter sets would not survive layout versus schematic. ``python -m arkmatch flatten`` therefore expands the schematic's netlist into one flat subcircuit (``build/views/readout.spice``), which sign-off's LVS compares and simulates, and writes its devices as a Tcl array for the generator. The flat netlist and xschem's hierarchical one gave the same settling time to eight digits, an injection step 0.18 uV apart and no leakage at tt (Flat H). Every device comes from the kit's Magic generators with its own guard ring. A transistor wider than 8 um is folded into fingers of equal width, and the pad buffer's sixteen output sources are two rows of eight fingers.
 
 The devices stand in five rows, from the bottom: the select logic's nfets, its pfets with the bias, the followers' nfets with the clamps, their pfets, and the compensation capacitors. Each column holds one follower over the select logic of its own channel, with its capacitor above it. Gates leave each device upwards on metal1 and sources, drains and guard rings downwards. In the channel between two rows every net takes a metal2 track, the pins that rise into the channel below those that fall into it, and nets that span channels, or reach one from both sides, run on metal3 trunks. VDD, VSS and PAD run 1 um wide. The capacitors' plates come down on metal4 to vias 1.6 um under their bottom plates, clear of the MiM rules' 1.34 um to other metal3. The bond pad is 64 x 64 um of metal5 over a metal4 plate, with a 60 x 60 um passivation opening, and joins PAD's trunk on a 3 um metal4 strap.
 
@@ -123,7 +123,7 @@ Each bench deck is netlisted from its schematic in ``benches/`` and instantiates
 
 The ramp of the follow bench runs downwards. A sample whose offset is negative clips PAD at VSS near 0 V, and an upward ramp timed the follower's recovery from that clip as error: Follow U read 22.9 mV at 0.03 V for a sample whose steady error was 9.3 mV, where the downward ramp reads 16.2 mV at worst over all samples.
 
-These figures are from ``signoff sim`` on the extracted readout and pixel (Layout F and Layout S below), as ``signoff run`` simulates them.
+These figures are from ``signoff sim`` on the extracted readout and pixel (Layout F and Layout S below), as ``signoff run`` simulates them. The spec items of ``signoff run`` in CI-6564ed4 read the same figures to all printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -170,10 +170,12 @@ Settling. The pad buffer's X node slews at its tail current over CC, 0.5 uA / 1.
 Runs
 ----
 
+* **CI-6564ed4**: ``.ci/run`` on a clean clone of commit 6564ed4 with an empty HOME.
 * **Layout F**: ``signoff sim signoff/pixel.toml follow --corner tt,ss,ff --samples 20`` on the extracted readout of this commit.
 * **Layout S**: ``signoff sim signoff/pixel.toml settle injection leakage rate_shift --corner tt,ss,ff`` on the extracted readout and pixel of this commit.
 * **Clamp N**: the 60 runs of the follow bench on the extracted readout with its VDD clamp on PAD and no strap, run again with the clamp's model copied and its series resistance set to zero, and the same for the readout with the strap. The copies ran outside sign-off, with sign-off's decks and settings.
 * **Shift K**: the rate-shift bench at tt, ss and ff on the readout with the strap, with Sparse 1.3 and with KLU. With a strap of eight squares (1 Ohm) KLU stopped too, in state 4 at tt, so the solver does not make every clamp network safe.
+* **Flat H**: the settle, injection and leakage benches at tt on the readout's schematic, once with the flat netlist that sign-off simulates and once with xschem's hierarchical netlist in its place, outside sign-off with its decks and settings.
 * **Probe G**: Netgen's ``lvs`` with the kit's setup on a scratch pair of netlists: two nfets with numeric sizes against two instances of a subcircuit whose sizes are parameters (W 2 and 8, L 1 and 3, defaults 1 and 1). It matched the circuits and reported the W and L of both devices against the defaults.
 * **CI-5349df0**: ``.ci/run`` on a clean clone of commit 5349df0 with an empty HOME.
 * **Crossings V**: the reset, reset_b and reset_c benches through ``signoff sim`` with a scratch configuration that adds the corners named above, on the extracted cells of commit c0e468c.
