@@ -183,9 +183,10 @@ proc diode_sides {name} {
 # The offsets are those of the kit generators with the lower gate contacts left
 # out and metal on the guard ring's left side. A pin is {net direction x y
 # width layer}: gates leave upwards, and sources, drains, rings and plates
-# downwards.
+# downwards. Besides the kit's outline, the part reaches down over what it
+# draws under itself: a capacitor's vias and a metal resistor on a stub.
 proc outline {part name fingers finger} {
-    global device
+    global device in_line
     set entry $device($name)
     set kind [dict get $entry kind]
     set nets [dict get $entry nets]
@@ -243,8 +244,12 @@ proc outline {part name fingers finger} {
             set params [list w $w l $l]
         }
     }
+    set reach $box
+    if {$kind eq "cap_mim_m3_1"} {
+        lset reach 1 -2.0
+    }
+
     # Move a pin on a metal resistor's inner net below the part, onto the outer net
-    global in_line
     set moved {}
     foreach pin $pins {
         lassign $pin net direction dx dy width layer
@@ -253,13 +258,13 @@ proc outline {part name fingers finger} {
             if {$direction ne "down" || $layer ne "metal1" || abs($width - $resistor_w) > 1e-6} {
                 fail "$resistor: the pin of $part on $net is not a falling metal1 stub $resistor_w um wide"
             }
-            set top [expr {[lindex $box 1] - 0.2}]
+            set top [expr {[lindex $reach 1] - 0.2}]
             set pin [list $outer $direction $dx $dy $width $layer [list $resistor $top [expr {$top - $resistor_l}]]]
-            lset box 1 [expr {$top - $resistor_l - 0.2}]
+            lset reach 1 [expr {$top - $resistor_l - 0.2}]
         }
         lappend moved $pin
     }
-    return [list $kind $params $box $moved]
+    return [list $kind $params $box $reach $moved]
 }
 
 # Draw every part on a line below the block, and check its outline against the kit's
@@ -269,13 +274,7 @@ set parked 0
 foreach name [lsort $placed] {
     foreach folded [fold $name] {
         lassign $folded part fingers finger
-        lassign [outline $part $name $fingers $finger] kind params box pins
-        set drawn_box [lrange $box 0 end]
-        foreach pin $pins {
-            if {[llength $pin] > 6} {
-                lset drawn_box 1 [expr {[lindex $pin 6 1] + 0.2}]
-            }
-        }
+        lassign [outline $part $name $fingers $finger] kind params box extent pins
         set park_y [expr {-1000.0 - 10.0 * $parked}]
         incr parked
         box values 0 ${park_y}um 0 ${park_y}um
@@ -284,17 +283,14 @@ foreach name [lsort $placed] {
         lassign [box values] x1 y1 x2 y2
         select clear
         set drawn [list $x1 [expr {$y1 - $park_y}] $x2 [expr {$y2 - $park_y}]]
-        foreach want $drawn_box got $drawn {
+        foreach want $box got $drawn {
             if {abs($want - $got) > 0.006} {
                 fail "$part: the kit draws $kind with outline $drawn um, and the layout expects $box um"
             }
         }
-        if {$kind eq "cap_mim_m3_1"} {
-            lset box 1 -2.0
-        }
         set info($part,park) $park_y
         set info($part,device) $name
-        set info($part,box) $box
+        set info($part,box) $extent
         set info($part,pins) $pins
         set info($part,kind) $kind
         lappend parts_of($name) $part
