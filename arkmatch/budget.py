@@ -153,7 +153,8 @@ def same_size(one, other):
 def elements(extracted, schematic, cell):
     """The transistors and MiM capacitors of the extracted cell, each named after its schematic device.
 
-    Also returns the photodiode's instance, or None.
+    Also returns the photodiode's instance, the junction whose cathode is VM, or None. The dark-current mirror's
+    reference junction is of the same kind, and is left out.
     """
     named = {}
     for name, nets, model, sizes in instances(subcircuit(schematic, cell)):
@@ -162,7 +163,10 @@ def elements(extracted, schematic, cell):
     found, photodiode = [], None
     for name, nets, model, sizes in instances(subcircuit(extracted, cell)):
         if PHOTODIODE.match(model):
-            photodiode = name
+            if nets[-1].upper() == "VM":
+                if photodiode:
+                    raise BudgetError(f"the extracted {cell} has two photodiodes on VM, {photodiode} and {name}")
+                photodiode = name
             continue
         kind = MOS.match(model) or MIM.match(model)
         if not kind:

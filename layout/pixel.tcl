@@ -40,9 +40,9 @@ proc size {device field} {
 # Check the device kinds
 foreach {kind devices} {
     nfet_g5v0d10v5 {mn1 mn2 mn3 mna mnb mny mnx mnxb}
-    pfet_g5v0d10v5 {ml mp1 mp2 mp3 mfb1 mfb2 mrb mrst mlr mpa mpb}
+    pfet_g5v0d10v5 {ml mp1 mp2 mp3 mfb1 mfb2 mrb mrst mlr mpa mpb mk1 mk2}
     cap_mim_m3_1 {cm cfb}
-    diode_pw2nd_05v5 {d1}
+    diode_pw2nd_05v5 {d1 d2}
 } {
     foreach device $devices {
         if {[size $device kind] ne $kind} {
@@ -147,6 +147,15 @@ set capm_space 1.34
 # would turn it into an 11 V diode.
 set lv_to_hv 0.8
 set diode_to_tap 0.3
+
+# Stack the mirror in MLR's column
+foreach name {mk1 mk2} {
+    if {abs([size $name l] - [size mlr l]) > 0.001} {
+        puts stderr "pixel.tcl: [string toupper $name] is [size $name l] um long, and it stands in the column of the [size mlr l] um MLR"
+        exit 1
+    }
+}
+set diode_gap 0.6
 
 # Name the rows
 # The first stage has a row each for its n and p halves. The feedback and
@@ -361,8 +370,19 @@ set mlr_well_low [expr {max($island_low + $tap_half + $tap_to_nwell, $reset_well
 set at(mlr,y) [expr {$mlr_well_low + 1.485 + $mlr_w / 2.0}]
 set diode_low [expr {$island_low + $tap_half + $diode_to_tap}]
 set diode_high [expr {$diode_low + $diode_l}]
-set island_high [expr {max($diode_high + $diode_to_tap + $tap_half, \
-    $mlr_well_low + $mlr_w + 2.97 + $tap_half + $tap_to_nwell)}]
+foreach {name below} {mk2 mlr mk1 mk2} {
+    set at($name,x) $at(mlr,x)
+    sit_on $name [expr {[fet $below ring_high] + $ring_gap}]
+}
+set d2_low [expr {$diode_high + $diode_gap}]
+set d2_high [expr {$d2_low + [size d2 l]}]
+set d2_right [expr {$diode_left + [size d2 w]}]
+if {$d2_right > $diode_right} {
+    puts stderr "pixel.tcl: the [size d2 w] um D2 is wider than the [size d1 w] um D1 under it"
+    exit 1
+}
+set island_high [expr {max($d2_high + $diode_to_tap + $tap_half, \
+    [fet mk1 ring_high] + $nwell_margin + $tap_to_nwell + $tap_half)}]
 
 # Place a row of guarded devices
 # Rings sit 50 nm apart, because abutted HV nfets break the 0.7 um HVNTM spacing.
@@ -396,6 +416,18 @@ place_row $row_reset [clear_of_mrb $row_reset] viagt 100
 place mp2 $at(mp2,x) $at(mp2,y) nf 1 guard 1 viagt 100
 place_row $row_logic 1 viagt 100
 place mlr $at(mlr,x) $at(mlr,y) nf 1 guard 1 viagb 100
+place mk2 $at(mk2,x) $at(mk2,y) nf 1 guard 1
+place mk1 $at(mk1,x) $at(mk1,y) nf 1 guard 1
+
+# Join the mirror's rings and wells to MLR's
+foreach {lower upper} {mlr mk2 mk2 mk1} {
+    set ring_from [expr {max([fet $lower ring_left], [fet $upper ring_left])}]
+    set ring_to [expr {min([fet $lower ring_right], [fet $upper ring_right])}]
+    rect mvnsd [expr {$ring_from - 0.145}] [expr {[fet $lower ring_high] - 0.145}] \
+        [expr {$ring_to + 0.145}] [expr {[fet $upper ring_low] + 0.145}]
+    rect nwell [expr {$ring_from - 0.475}] [expr {[fet $lower ring_high] - 0.475}] \
+        [expr {$ring_to + 0.475}] [expr {[fet $upper ring_low] + 0.475}]
+}
 
 # Fill the gaps between facing guard rings
 # Rings more than 1 um apart stay apart, but their wells still merge, since HV
@@ -858,6 +890,46 @@ via1 $island_vm_x $mlr_y h v
 riser $island_vm_x $mlr_y $jog_y
 jog $island_vm_x $trunk_x $jog_y
 riser $trunk_x $trunk_low $jog_y
+
+# Draw the mirror's reference junction above the photodiode
+# Its contact row faces MK1, and a VSS plate of metal1 from the ring keeps
+# light off the rest of it.
+set rk_y [fet mk1 y]
+set rk_contact_y [expr {min(max($rk_y, $d2_low + 0.3), $d2_high - 0.3)}]
+rect ndiode $diode_left $d2_low $d2_right $d2_high
+rect ndic [expr {$diode_left + 0.06}] [expr {$d2_low + 0.1}] \
+    [expr {$diode_left + 0.23}] [expr {$d2_high - 0.1}]
+rect locali [expr {$diode_left + 0.06}] [expr {$d2_low + 0.02}] \
+    [expr {$diode_left + 0.23}] [expr {$d2_high - 0.02}]
+hwire locali [expr {$contact_x - 0.085}] [expr {$diode_left + 0.1}] $rk_contact_y 0.17
+mcon $contact_x $rk_contact_y h
+rect metal1 [expr {$diode_left - 0.02}] [expr {$d2_low - 0.1}] $island_right $island_high
+
+# Tie the mirror's sources to their rings
+foreach name {mk1 mk2} {
+    hwire locali [fet $name ring_left] [fet $name left] [fet $name y] 0.17
+}
+
+# Join MK1's drain to its gate and to D2
+set mk1_right [fet mk1 right]
+rect metal1 [expr {$mk1_right - 0.115}] $rk_y [expr {$mk1_right + 0.115}] [expr {[fet mk1 gate_high] + 0.23}]
+rect metal1 [expr {[fet mk1 gate_right] - 0.3}] [fet mk1 gate_high] [expr {$mk1_right + 0.115}] \
+    [expr {[fet mk1 gate_high] + 0.23}]
+hwire metal1 [expr {$mk1_right - 0.115}] [expr {$contact_x + 0.145}] $rk_y
+if {abs($rk_contact_y - $rk_y) > 0.001} {
+    vwire metal1 $contact_x $rk_y $rk_contact_y 0.29
+}
+
+# Join the mirror's gates
+set rk_x [on_gate mk2 [expr {[fet mk2 x] - 0.3}]]
+lassign [pin mk2 top $rk_x] - rk_low
+lassign [pin mk1 bottom $rk_x] - rk_high
+riser $rk_x $rk_low $rk_high
+
+# Take MK2's drain down to MLR's
+via1 [fet mk2 right] [fet mk2 y] v v
+via1 [fet mk2 right] $mlr_y h v
+riser [fet mk2 right] $mlr_y [fet mk2 y]
 
 # Feed MLR's source, gate and well
 lassign [pin mrst right] switch_x switch_y

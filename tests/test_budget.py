@@ -292,6 +292,28 @@ def test_photodiode_is_stretched_only_when_stated():
     assert "perim=16.8 area=17.64" in budget.perturbed(text, "pixel", varied)
 
 
+@pytest.mark.parametrize("order", ["photodiode first", "reference first"])
+def test_the_mirror_reference_is_not_the_photodiode(order):
+    print(f"the pw2nd junction on VM is the photodiode, and D2 on the mirror's node is left out ({order})")
+    lines = ["XD1 VSS VM sky130_fd_pr__diode_pw2nd_05v5 perim=16.8 area=17.64",
+             "XD2 VSS RK sky130_fd_pr__diode_pw2nd_05v5 perim=14.8 area=13.69"]
+    if order == "reference first":
+        lines.reverse()
+    text = NFET_MIRROR.replace(".ends", "\n".join(lines) + "\n.ends")
+    varied, photodiode = budget.elements(text, text, "pixel")
+    assert photodiode == "XD1"
+    assert "XD2 VSS RK sky130_fd_pr__diode_pw2nd_05v5 perim=14.8 area=13.69" in \
+        budget.perturbed(text, "pixel", varied, photodiode)
+
+
+def test_two_photodiodes_on_vm_fail():
+    print("two pw2nd junctions on VM can't both be the photodiode")
+    text = NFET_MIRROR.replace(".ends", "XD1 VSS VM sky130_fd_pr__diode_pw2nd_05v5 perim=16.8 area=17.64\n"
+                               "XD3 VSS VM sky130_fd_pr__diode_pw2nd_05v5 perim=16.8 area=17.64\n.ends")
+    with pytest.raises(budget.BudgetError, match="two photodiodes on VM"):
+        budget.elements(text, text, "pixel")
+
+
 def test_a_partial_budget_of_a_missing_device_fails(tmp_path):
     print("only=['mq'] names no device of the stand-in")
     with pytest.raises(budget.BudgetError, match="lacks mq"):

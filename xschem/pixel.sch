@@ -82,6 +82,14 @@ N 1580 70 1580 90 {}
 N 1520 40 1540 40 {}
 N 1580 -30 1580 -10 {}
 N 1580 -10 1580 10 {}
+N -780 300 -800 300 {}
+N -740 250 -740 270 {}
+N -740 330 -740 350 {}
+N -620 300 -640 300 {}
+N -580 250 -580 270 {}
+N -580 330 -580 350 {}
+N -420 250 -420 270 {}
+N -420 330 -420 350 {}
 C {devices/iopin.sym} -720 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -720 -530 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -720 -500 0 0 {name=p3 lab=VM}
@@ -425,5 +433,50 @@ C {devices/lab_pin.sym} 600 -200 0 0 {name=l48 sig_type=std_logic lab=ACK_X}
 C {devices/lab_pin.sym} 640 -170 0 1 {name=l49 sig_type=std_logic lab=N1}
 C {devices/ipin.sym} -500 -500 0 0 {name=p8 lab=VB}
 T {Positive feedback} 560 -400 0 0 0.4 0.4 {}
+T {Dark-current mirror} -820 220 0 0 0.4 0.4 {}
 C {devices/lab_pin.sym} -280 -250 0 1 {name=l50 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l51 sig_type=std_logic lab=LIM}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} -760 300 0 0 {name=MK2
+W=SZ_MK2_W
+L=SZ_MK2_L
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+body=VDD
+}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} -600 300 0 0 {name=MK1
+W=SZ_MK1_W
+L=SZ_MK1_L
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+body=VDD
+}
+C {sky130_fd_pr/diode.sym} -420 300 0 0 {name=D2
+model=diode_pw2nd_05v5
+area=SZ_D2_AREA
+perim=SZ_D2_PERIM
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -800 300 0 0 {name=l52 sig_type=std_logic lab=RK}
+C {devices/lab_pin.sym} -740 250 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -740 350 0 1 {name=l54 sig_type=std_logic lab=VM}
+C {devices/lab_pin.sym} -640 300 0 0 {name=l55 sig_type=std_logic lab=RK}
+C {devices/lab_pin.sym} -580 250 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -580 350 0 1 {name=l57 sig_type=std_logic lab=RK}
+C {devices/lab_pin.sym} -420 250 0 1 {name=l58 sig_type=std_logic lab=RK}
+C {devices/lab_pin.sym} -420 350 0 1 {name=l59 sig_type=std_logic lab=VSS}
