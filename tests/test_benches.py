@@ -1,5 +1,6 @@
 """The committed bench decks, run on a stand-in pixel."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -78,3 +79,20 @@ def test_rate_bench_without_events_runs_its_window(tmp_path, monkeypatch):
     found, log = run_bench(tmp_path, "rate", "0", hold="10meg")
     assert found["time"][-1] == pytest.approx(0.22, rel=1e-6)
     assert waves.rate(found)["rate_hz"] == 0
+
+
+def test_dark_bench_reads_what_the_cell_draws_from_vm(tmp_path, monkeypatch):
+    print("10 pA drawn out of VM held at 1 V reads ivm_fa = -10000")
+    monkeypatch.chdir(ROOT)
+    folder = kit.run_folder(tmp_path / "dark")
+    cell = folder / "cell.spice"
+    cell.write_text(STAND_IN.format(drive="10p", hold="1e15", vap="3.3"))
+    body = (ROOT / "benches" / "dark.spice").read_text().split("\n", 1)[1]
+    body = floor.OWN_CELL.sub(f".include {cell}", body)
+    (folder / "run.sp").write_text(f"* dark at tt\n{kit.header('tt')}{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and kit.trouble(log) is None, log[-2000:]
+    found = re.findall(r"(?m)^ivm_fa = (\S+)$", log)
+    assert len(found) == 1, log[-2000:]
+    assert float(found[0]) == pytest.approx(-10000, rel=1e-6)

@@ -79,13 +79,14 @@ spicelib runs ngspice and reads its raw files in the unit-device Monte Carlo. Th
 
 `signoff run signoff/pixel.toml` judges the three pixel cells and the readout against `signoff/pixel.limits.toml`, the locked specification, and against rows of the project's own that hold pixel_b and pixel_c to a rate at 4 pA of 10 to 60 Hz and VM inside the rails. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
 
-The benches are `benches/rate`, `benches/reset` and `benches/handshake`, with `rate_b`, `reset_b`, `rate_c` and `reset_c` for the other two cells. Each deck simulates its cell with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`. The readout's benches `leakage`, `rate_shift`, `injection`, `follow` and `settle` are described in [doc/readout.rst](doc/readout.rst), and `python -m arkmatch.readout` prints their figures. They use ngspice's KLU solver, because the VDD clamp's model joins an inner node to its strap through about 1e-10 Ohm, where the default solver once stopped.
+The benches are `benches/rate`, `benches/reset`, `benches/handshake` and `benches/dark`, with `rate_b`, `reset_b`, `dark_b`, `rate_c`, `reset_c` and `dark_c` for the other two cells. Each deck simulates its cell with the row and column periphery. The dark bench prints its figure itself, and the others write their waveforms, from which `python -m arkmatch.waves` prints the figures as `name = number`. The readout's benches `leakage`, `rate_shift`, `injection`, `follow` and `settle` are described in [doc/readout.rst](doc/readout.rst), and `python -m arkmatch.readout` prints their figures. They use ngspice's KLU solver, because the VDD clamp's model joins an inner node to its strap through about 1e-10 Ohm, where the default solver once stopped.
 
 | Bench | Figures |
 |---|---|
 | rate | `rate_hz` (period between the first two falls of VAP after the first reset; 0 when fewer than two arrive in 220 ms), `idd_na`, `first_reset_us`, and at the predicted photocurrent `rate_ratio`, `rate_dev` and `fpn_pred` |
 | reset | `vm_max_v`, `vm_min_v` from the end of the first reset to the second event after it; `vsw_v`, `swing_v` (peak less Vsw), `kick_v` (dVm) and `vdelay_v` (swing less dVm) |
 | handshake | `cycles_ok` (cycles whose edges came in four-phase order), `cycles` |
+| dark | `ivm_fa`, the net current in fA that the cell drives into VM held at 1.0 V by a source, with the acknowledges idle (negative when it discharges VM, as light does) |
 
 The rate bench ends its run at the third rise of VAP, once two whole periods are in, and otherwise at 220 ms. Its parameter `cvm` (0 by default) puts a capacitor on VM, so `signoff sim signoff/pixel.toml rate --at cvm=10f` gives the rate's sensitivity to a load. The reset bench ends its run with an ngspice `stop when` breakpoint once VM passes 50 mV outside either rail, because the kit's photodiode model stops ngspice ('Timestep too small') near -0.1 V. A pixel that leaves the rails then reads past them and fails vm_high or vm_low with a figure instead of a crash.
 
@@ -109,7 +110,7 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 
 ## Sizing to a target
 
-`python -m arkmatch size --cell CELL --target X` widens ML and MRB, which carry almost all of the budget, so that the predicted sigma/mean at the worst corner is at most X percent with the least gate area, and shortens both together once both are at their least width. It starts from `sizings/plan.toml`, draws, extracts and budgets each trial, checks the rate and VM at every corner, and writes `build/sizings/CELL.toml`. The committed sizings are its output, and sign-off compares them with the rebuilt copies. The same schematic, layout generator and benches serve the three cells, and the decks `benches/rate_b.spice`, `reset_b.spice`, `rate_c.spice` and `reset_c.spice` are the nominal ones with the cell's name put in by the Makefile.
+`python -m arkmatch size --cell CELL --target X` widens ML and MRB, which carry almost all of the budget, so that the predicted sigma/mean at the worst corner is at most X percent with the least gate area, and shortens both together once both are at their least width. It starts from `sizings/plan.toml`, draws, extracts and budgets each trial, checks the rate and VM at every corner, and writes `build/sizings/CELL.toml`. The committed sizings are its output, and sign-off compares them with the rebuilt copies. The same schematic, layout generator and benches serve the three cells, and the decks `benches/rate_b.spice`, `reset_b.spice`, `dark_b.spice`, `rate_c.spice`, `reset_c.spice` and `dark_c.spice` are the nominal ones with the cell's name put in by the Makefile.
 
 | Cell | Target | ML | MRB | Predicted at ff (Predict V) | Cell (GDS bounding box) |
 |---|---|---|---|---|---|
