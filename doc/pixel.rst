@@ -225,3 +225,186 @@ Numerical floor
      - 1.99 to 2.54 s, mean 2.29 s
 
 Floor A was measured with the same tool, so its null runs differ from the architecture's 16 runs (0.075 %) in the gates chosen, and it found a floor 13 times lower. On the schematic of this pixel, Probe S gave 13 % with ngspice's default abstol and trtol, 0.0008 % with abstol 1e-15, 0.02 % with the stop at the third rise but default trtol, and 0.00001 % with trtol 1 as well, which is why the bench keeps all three. The machine was shared with other runs during every floor, so the times are upper bounds for one thread. The means of 2.2 and 2.29 s are a little over the 2 s a run that the budget allows.
+
+The hot end
+-----------
+
+The photodiode's reverse current grows about 350 times from 27 C to 85 C, the hot end of the pixel's range. At 85 C it discharges VM with about 14.2 pA (Hot C), more than the 4 pA of the nominal light, so every cell fires too fast at every corner (Hot A). VM stays inside the rails (Hot B). The rows rate_hot, rate_hot_b and rate_hot_c stand open until the dark-current remedy is built.
+
+The dark bench holds VM at 1.0 V with a voltage source, leaves the acknowledges idle, runs an operating point and prints ivm_fa, the net current in fA that the cell's junctions and devices drive into VM. A negative figure discharges VM, as light does. The rows junction_vm, junction_vm_b and junction_vm_c print it at 27 and 85 C and gate nothing.
+
+Runs named here, all on the extracted cells of commit c26e9bf, before the remedy:
+
+* **Hot A** is ``signoff sim signoff/pixel.toml rate rate_b rate_c --corner tt,ss,ff --samples 0 --at temp=85 --at iph=4p,0``.
+* **Hot B** is ``signoff sim signoff/pixel.toml reset reset_b reset_c --corner tt,ss,ff --samples 0 --at temp=85``.
+* **Hot C** is ``signoff sim signoff/pixel.toml dark dark_b dark_c --corner tt,ss,ff --samples 0 --at temp=27,85``.
+* **Cold D** is ``signoff sim signoff/pixel.toml dark --corner tt --samples 0 --at temp=-40``.
+* **Junction P** is a set of ngspice probes of the pixel's dark deck at tt from Hot C and Cold D, run by hand: with D1 or MLR left out of the extracted pixel, with gmin at 1e-15 or 1e-18 S, and of D1's junction alone with 1.0 V across it at -40, 27, 30 and 85 C. It is not sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cell
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Run
+   * - rate at 4 pA, 85 C (Hz)
+     - pixel
+     - 96.79
+     - 85.22
+     - 110.55
+     - 10 to 60
+     - Hot A
+   * - rate at 4 pA, 85 C (Hz)
+     - pixel_b
+     - 92.07
+     - 81.32
+     - 104.76
+     - 10 to 60
+     - Hot A
+   * - rate at 4 pA, 85 C (Hz)
+     - pixel_c
+     - 96.55
+     - 85.24
+     - 110.13
+     - 10 to 60
+     - Hot A
+   * - rate with no light, 85 C (Hz)
+     - pixel
+     - 75.70
+     - 66.66
+     - 86.45
+     - -
+     - Hot A
+   * - rate with no light, 85 C (Hz)
+     - pixel_b
+     - 71.92
+     - 63.53
+     - 81.82
+     - -
+     - Hot A
+   * - rate with no light, 85 C (Hz)
+     - pixel_c
+     - 75.44
+     - 66.61
+     - 86.04
+     - -
+     - Hot A
+   * - supply at 4 pA, 85 C (nA)
+     - pixel
+     - 2.59
+     - 2.31
+     - 2.89
+     - 5 (stretch)
+     - Hot A
+   * - supply at 4 pA, 85 C (nA)
+     - pixel_b
+     - 2.94
+     - 2.60
+     - 3.31
+     - 5 (stretch)
+     - Hot A
+   * - supply at 4 pA, 85 C (nA)
+     - pixel_c
+     - 2.96
+     - 2.74
+     - 3.21
+     - 5 (stretch)
+     - Hot A
+   * - VM highest, 85 C (V)
+     - pixel
+     - 1.178
+     - 1.213
+     - 1.142
+     - at most 3.3
+     - Hot B
+   * - VM highest, 85 C (V)
+     - pixel_b
+     - 1.244
+     - 1.275
+     - 1.212
+     - at most 3.3
+     - Hot B
+   * - VM highest, 85 C (V)
+     - pixel_c
+     - 1.215
+     - 1.253
+     - 1.175
+     - at most 3.3
+     - Hot B
+   * - VM lowest, 85 C (V)
+     - pixel
+     - 0.204
+     - 0.215
+     - 0.192
+     - at least 0
+     - Hot B
+   * - VM lowest, 85 C (V)
+     - pixel_b
+     - 0.242
+     - 0.252
+     - 0.232
+     - at least 0
+     - Hot B
+   * - VM lowest, 85 C (V)
+     - pixel_c
+     - 0.241
+     - 0.258
+     - 0.225
+     - at least 0
+     - Hot B
+   * - ivm_fa, 27 C (fA)
+     - pixel
+     - -40.30
+     - -40.31
+     - -40.26
+     - none (stretch)
+     - Hot C
+   * - ivm_fa, 27 C (fA)
+     - pixel_b
+     - -40.30
+     - -40.31
+     - -40.27
+     - none (stretch)
+     - Hot C
+   * - ivm_fa, 27 C (fA)
+     - pixel_c
+     - -40.30
+     - -40.31
+     - -40.27
+     - none (stretch)
+     - Hot C
+   * - ivm_fa, 85 C (fA)
+     - pixel
+     - -14171
+     - -14174
+     - -14165
+     - none (stretch)
+     - Hot C
+   * - ivm_fa, 85 C (fA)
+     - pixel_b
+     - -14171
+     - -14174
+     - -14165
+     - none (stretch)
+     - Hot C
+   * - ivm_fa, 85 C (fA)
+     - pixel_c
+     - -14171
+     - -14174
+     - -14165
+     - none (stretch)
+     - Hot C
+
+The three cells draw the same current from VM, because D1, MLR and the gates of MN1 and MP1 are the same in every sizing. The process corner moves ivm_fa by 0.12 % at most. Hot A's rate_ratio and rate_dev compare each rate with the prediction at 27 C, so they mean nothing at 85 C. Handshake, Monte Carlo, the sf and fs corners and the readout were not run at 85 C.
+
+The two rates of Hot A agree with Hot C. At tt the 4 pA adds 21.09 Hz to the pixel's rate, so each event takes 4 pA / 21.09 Hz = 189.7 fC at 85 C. The dark rate of 75.70 Hz then needs 14.4 pA of leakage, against the 14.17 pA that Hot C reads with VM at 1.0 V.
+
+A dark run takes 0.36 to 0.45 s of one core, most of it spent reading the kit's models, and a rate run at 85 C, tt and 4 pA takes 2.46 to 2.59 s. Both were timed on a shared machine, so they are upper bounds.
+
+**Junction current by hand.** The kit's ``diode_pw2nd_05v5`` gives js = 2.75e-15 A/um2 and jsw = 6e-16 A/um at tref = 30 C, with n = 1.2928, eg = 1.05 eV and xti = 2. D1's 17.64 um2 and 16.8 um then give 48.51 fA + 10.08 fA = 58.59 fA at 30 C. The diode law scales this by (T/Tref)^(xti/n) * exp((T/Tref - 1) * eg / (n * kT/q)), which is 0.9847 * 0.7329 at 27 C, so D1 carries 42.28 fA. At 1.0 V of reverse bias the forward term is negligible. Adding the solver's gmin of 1e-15 S across D1 gives 43.3 fA out of VM, against the 40.30 fA of Hot C at tt, 7 % more. The difference is what else leaks. MLR's drain junction to its n-well on VDD has 2.3 V across it and drives 2.32 fA into VM, almost all of it gmin (0.018 fA with gmin at 1e-18 S in Junction P). The gates of MN1 and MP1 carry nothing measurable. The rest, 0.66 fA, lies in the junction itself, since D1 alone read 41.62 fA in Junction P, 1.6 % under the hand figure.
+
+Note that gmin makes ivm_fa good to a few femtoamperes only. Cold D's +1.30 fA at -40 C is gmin alone (-1.0 fA across D1 and +2.3 fA across MLR's drain junction), and Junction P read -0.0013 fA for the whole cell at -40 C with gmin at 1e-18 S. At 85 C gmin is negligible. There D1 alone read 14.18 pA in Junction P, and MLR's drain junction drove 6.85 fA back into VM, under a thousandth of that. The hand law above gives only 8.98 pA at 85 C, although D1 alone read exactly 58.59 fA at 30 C in Junction P, so ngspice reads the area, the perimeter and tref as given and differs in the temperature law. The cause of that difference was not found. Use the simulated figure, not the hand law, when you size a remedy for the hot end.

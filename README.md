@@ -77,7 +77,7 @@ spicelib runs ngspice and reads its raw files in the unit-device Monte Carlo. Th
 
 ## Sign-off
 
-`signoff run signoff/pixel.toml` judges the three pixel cells and the readout against `signoff/pixel.limits.toml`, the locked specification, and against rows of the project's own that hold pixel_b and pixel_c to a rate at 4 pA of 10 to 60 Hz and VM inside the rails. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
+`signoff run signoff/pixel.toml` judges the three pixel cells and the readout against `signoff/pixel.limits.toml`, the locked specification, and against rows of the project's own that hold pixel_b and pixel_c to a rate at 4 pA of 10 to 60 Hz and VM inside the rails, and all three cells to the same at 85 C. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
 
 The benches are `benches/rate`, `benches/reset`, `benches/handshake` and `benches/dark`, with `rate_b`, `reset_b`, `dark_b`, `rate_c`, `reset_c` and `dark_c` for the other two cells. Each deck simulates its cell with the row and column periphery. The dark bench prints its figure itself, and the others write their waveforms, from which `python -m arkmatch.waves` prints the figures as `name = number`. The readout's benches `leakage`, `rate_shift`, `injection`, `follow` and `settle` are described in [doc/readout.rst](doc/readout.rst), and `python -m arkmatch.readout` prints their figures. They use ngspice's KLU solver, because the VDD clamp's model joins an inner node to its strap through about 1e-10 Ohm, where the default solver once stopped.
 
