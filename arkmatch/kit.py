@@ -10,7 +10,8 @@ KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 LIMITS = Path("signoff/pixel.limits.toml")
 OPTIONS = "gmin=1e-15"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", re.M)
+TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
+                     r"source stepping failed", re.M)
 
 
 class KitError(Exception):

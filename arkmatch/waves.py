@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import prediction
+from . import kit, prediction
 
 
 class WaveError(Exception):
@@ -219,15 +219,31 @@ MEASURES = {
 
 
 def predicted(rate_hz, cell, folder, environment=os.environ):
-    """{rate_ratio, rate_dev, fpn_pred} of a sign-off run of a cell's rate bench, or {} at another photocurrent.
+    """{rate_ratio, rate_dev, fpn_pred} of a sign-off run of a cell's rate bench, or {} at another photocurrent or temperature.
 
     The run's corner and photocurrent come from sign-off's environment, and the netlist it simulated from the
     cells.spice of its run folder.
     """
-    words = {name: environment.get(f"SIGNOFF_{name}") for name in ("CORNER", "IPH")}
+    words = {name: environment.get(f"SIGNOFF_{name}") for name in ("CORNER", "IPH", "TEMP")}
     for name, value in words.items():
         if not value:
             raise prediction.PredictionError(f"SIGNOFF_{name} is not set, so the run can't be matched to a prediction")
+
+    # Leave out runs away from the corner's temperature, such as the rows at the hot end
+    try:
+        corner = kit.corners()[words["CORNER"]]
+        temp = float(words["TEMP"])
+    except kit.KitError as error:
+        raise prediction.PredictionError(str(error)) from None
+    except KeyError:
+        raise prediction.PredictionError(f"corner {words['CORNER']} is not in the corner table") from None
+    except ValueError:
+        raise prediction.PredictionError(f"SIGNOFF_TEMP is {words['TEMP']!r}, not a temperature") from None
+    if not math.isclose(temp, corner.temp, abs_tol=1e-6):
+        print(f"rate: the prediction is for {corner.temp:g} C and this run is at {temp:g} C, so it is not compared",
+              file=sys.stderr)
+        return {}
+
     figures, table = prediction.against(rate_hz, cell, words["CORNER"], f"sizings/{cell}.toml", Path(folder) / "cells.spice")
     iph = prediction.spice_number(words["IPH"])
     if not math.isclose(iph, table["iph"], rel_tol=1e-6):

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from arkmatch import kit
+from arkmatch.__main__ import main
 
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "pixel.limits.toml"
@@ -63,7 +64,7 @@ def test_mim_unknown_corner_fails():
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small; time = 1e-3",
-                                  "tran simulation(s) aborted"])
+                                  "tran simulation(s) aborted", "Warning: source stepping failed"])
 def test_trouble_finds_a_failed_run(line):
     print(f"a log holding: {line}")
     assert kit.trouble(f"Circuit: * deck\n{line}\nNote: done\n")
@@ -72,3 +73,22 @@ def test_trouble_finds_a_failed_run(line):
 def test_trouble_passes_a_clean_log():
     print("a log with only notes and warnings")
     assert kit.trouble("Circuit: * deck\nWarning: IKR too small - model effect disabled!\nNote: done\n") is None
+
+
+def test_trouble_passes_gmin_stepping_that_recovers():
+    print("a failed dynamic gmin stepping that true gmin stepping then completes")
+    assert kit.trouble("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                       "Note: True gmin stepping completed\nivm_fa = 8.36\n") is None
+
+
+def test_log_command(tmp_path, capsys):
+    print("python -m arkmatch log fails on a failed operating point and on a missing log, and passes a clean one")
+    clean = tmp_path / "clean.log"
+    clean.write_text("Note: Starting dynamic gmin stepping\nivm_fa = 8.36\n")
+    failed = tmp_path / "failed.log"
+    failed.write_text("Warning: True gmin stepping failed\nWarning: source stepping failed\nivm_fa = 8.05e+07\n")
+    assert main(["log", str(clean)]) == 0
+    assert main(["log", str(failed)]) == 1
+    assert "source stepping failed" in capsys.readouterr().err
+    assert main(["log", str(tmp_path / "missing.log")]) == 1
+    assert "can't read the log" in capsys.readouterr().err
