@@ -115,7 +115,7 @@ antenna: $(LAYOUT_CELLS:%=build/gds/%.gds) layout/antenna.py layout/antenna.tcl 
 # Predict the rate and its sigma/mean at each corner from the extracted cell. A prediction that fails is recorded
 # for the rate bench's post script, so that a planted fault's other rows still get their views.
 PREDICT_SOURCES := arkmatch/budget.py arkmatch/prediction.py arkmatch/floor.py arkmatch/kit.py arkmatch/waves.py \
-	mismatch/pelgrom.toml signoff/pixel.limits.toml
+	benches/rate_stop.spice mismatch/pelgrom.toml signoff/pixel.limits.toml
 
 predict: $(PREDICTIONS)
 
@@ -126,7 +126,7 @@ build/predict/%/tt.toml build/predict/%/ss.toml build/predict/%/ff.toml: build/e
 
 # Size every cell from the plan into build/sizings, which sign-off compares with the committed sizings
 SIZE_SOURCES := arkmatch/size.py arkmatch/budget.py arkmatch/sizing.py arkmatch/floor.py arkmatch/kit.py arkmatch/waves.py \
-	arkmatch/__main__.py mismatch/pelgrom.toml signoff/pixel.limits.toml
+	arkmatch/__main__.py benches/rate_stop.spice mismatch/pelgrom.toml signoff/pixel.limits.toml
 
 sizings: $(SIZINGS)
 

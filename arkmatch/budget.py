@@ -37,6 +37,9 @@ PLACEHOLDER = Path("/@CELL@")
 # Finished runs, one file each, reused by any later run of the same texts
 MEMO = Path("build/predict/memo")
 
+# The rate benches' stop chain, which sits beside them
+STOP_CHAIN = "rate_stop.spice"
+
 
 class BudgetError(Exception):
     """A budget or prediction that can't be made or read."""
@@ -215,22 +218,21 @@ def period_deck(bench, netlist, corner, runs):
     """The rate bench ended at the second rise of VAP, once for each {parameter: value} of runs, in one ngspice.
 
     Each run covers one whole period, from the end of the first reset, and writes period_N.txt. alterparam and
-    reset give each run its values, which spares the kit's start-up of a process per run. The tran line is the
-    bench's own, so the step limits and tolerances are the same.
+    reset give each run its values, which spares the kit's start-up of a process per run. Each run takes the bench's
+    own window and its stop chain with one period, so the step limits and tolerances are the bench's.
     """
     text = floor.deck(bench, netlist, corner)
-    tran = re.search(r"(?m)^\s*tran\s.*$", text)[0].strip()
+    window = re.search(r"(?m)^\s*set\s+tstop\s*=.*$", text)
+    if not window:
+        raise BudgetError(f"{bench}: no 'set tstop' line for the stop chain")
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for number, values in enumerate(runs):
         lines += [f"alterparam {name}={value:.9g}" for name, value in values.items()]
-        lines += ["reset", "delete all", "stop when v(xdut.vap) > 2.4", tran,
-                  "let last = length(time) - 1", "if time[last] < 0.2199", "  delete all",
-                  "  stop when v(xdut.vap) < 0.6", "  resume", "end",
-                  "let last = length(time) - 1", "if time[last] < 0.2199", "  delete all",
-                  "  stop when v(xdut.vap) > 2.4", "  resume", "end",
+        lines += ["reset", "set periods = 1", window[0].strip(), f".include {STOP_CHAIN}",
                   f"wrdata period_{number}.txt v(vdd) v(xdut.vap)", "destroy all"]
     lines.append(".endc")
-    return re.sub(r"(?ms)^\.control\b.*?^\.endc\b", lambda _: "\n".join(lines), text)
+    control = floor.written_out("\n".join(lines), Path(bench).parent, bench)
+    return re.sub(r"(?ms)^\.control\b.*?^\.endc\b", lambda _: control, text)
 
 
 def period_rate(path):
@@ -350,7 +352,7 @@ def budget(cell, bench, extracted, schematic, table, corner, folder, jobs=None,
     try:
         found, seconds, hit = simulate(floor.deck(bench, PLACEHOLDER, corner), subcircuit(extracted, cell) + "\n",
                                        Path(folder) / "nominal", memo=memo)
-    except (BudgetError, kit.KitError) as error:
+    except (BudgetError, floor.FloorError, kit.KitError) as error:
         raise BudgetError(f"{cell} at {corner}, nominal: {error}") from None
     rates = {"nominal": found[0]}
     reused = 1 if hit else 0

@@ -16,6 +16,7 @@ import numpy as np
 from . import kit, waves
 
 OWN_CELL = re.compile(r"(?m)^\.include\s+\S*build/views/\S+\s*$")
+INCLUDE = re.compile(r"(?m)^[ \t]*\.include[ \t]+(\S+)[ \t]*$")
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 NULL_VOLTS = 1e-9
 MINUTES = 10
@@ -63,11 +64,38 @@ def null_netlist(text, device):
     return "\n".join(lines)
 
 
+def written_out(text, folder, source):
+    """The text with each relative .include but the pixel's replaced by the file it names, found in folder.
+
+    A bench's copy is simulated in another folder, where its relative paths would not resolve. source names the text
+    in errors.
+    """
+    def one(found):
+        name = found[1].strip("\"'")
+        if OWN_CELL.match(found[0].strip()) or Path(name).is_absolute():
+            return found[0]
+        try:
+            return (Path(folder) / name).read_text().rstrip("\n")
+        except OSError as error:
+            raise FloorError(f"{source}: can't read its include {name} ({error.strerror})") from None
+
+    return INCLUDE.sub(one, text)
+
+
+def inlined(bench):
+    """The bench's text with its own includes written out."""
+    try:
+        text = Path(bench).read_text()
+    except OSError as error:
+        raise FloorError(f"{bench}: can't read the bench ({error.strerror})") from None
+    return written_out(text, Path(bench).parent, bench)
+
+
 def deck(bench, netlist, corner, header=None):
     """The bench as one deck at one corner, on the given netlist of the pixel. header replaces the kit's lines."""
-    text = Path(bench).read_text()
+    text = inlined(bench)
     if len(re.findall(r"(?m)^\s*tran\s", text)) != 1:
-        raise FloorError(f"{bench}: expected one tran line in the control block")
+        raise FloorError(f"{bench}: expected one tran line in the control block and its includes")
     if not OWN_CELL.search(text):
         raise FloorError(f"{bench}: expected an .include of the pixel from build/views")
     body = OWN_CELL.sub("", text.split("\n", 1)[1])

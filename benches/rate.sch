@@ -59,25 +59,14 @@ C {lab_pin.sym} 400 20 0 0 {name=l16 sig_type=std_logic lab=req_x_n}
 C {lab_pin.sym} 400 60 0 0 {name=l17 sig_type=std_logic lab=ack_x}
 C {code_shown.sym} -760 260 0 0 {name=sim only_toplevel=false value=".ic v(vm)=0 v(xper.dy)=0 v(xper.dx)=0
 .option method=gear reltol=1e-5 abstol=1e-15 trtol=1
+* The window is 220 ms, stretched below 4 pA so that two periods still fit
+.csparam window = \{iph > 0 && iph < 4p ? 220m*4p/iph : 220m\}
 .control
 set wr_singlescale
 set wr_vecnames
 * End the run at the third rise of VAP, once two whole periods are in
-stop when v(xdut.vap) > 2.4
-tran 10n 220m 0 300u
-repeat 2
-  let last = length(time) - 1
-  if time[last] < 0.2199
-    delete all
-    stop when v(xdut.vap) < 0.6
-    resume
-  end
-  let last = length(time) - 1
-  if time[last] < 0.2199
-    delete all
-    stop when v(xdut.vap) > 2.4
-    resume
-  end
-end
+set periods = 2
+set tstop = $&window
+.include rate_stop.spice
 wrdata rate.txt v(vdd) v(xdut.vap) i(vdd)
 .endc"}

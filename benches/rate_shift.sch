@@ -109,22 +109,9 @@ foreach state 0 1 2 3 4 5 6 7
   end
   reset
   * End each run at the third rise of VAP, as the rate bench does
-  stop when v(xdut.vap) > 2.4
-  tran 10n 220m 0 300u
-  repeat 2
-    let last = length(time) - 1
-    if time[last] < 0.2199
-      delete all
-      stop when v(xdut.vap) < 0.6
-      resume
-    end
-    let last = length(time) - 1
-    if time[last] < 0.2199
-      delete all
-      stop when v(xdut.vap) > 2.4
-      resume
-    end
-  end
+  set periods = 2
+  set tstop = 220m
+  .include rate_stop.spice
   wrdata rate_$state v(vdd) v(xdut.vap) i(vdd)
   delete all
   destroy all

@@ -14,7 +14,7 @@ Sensitivities
 
 The sensitivities come from short nominal transients of the extracted cell at the corner in question, by central differences. arkmatch writes the extracted cell once with a source in series with every transistor's gate and every MiM capacitor's width stretched by a parameter, and each run changes only the parameters' values. Inserting sources one at a time would change the netlist's topology between runs, which moved the first landed pixel's rate by 0.065 %. A positive value raises the magnitude of a transistor's threshold (the source lowers an nfet's gate and raises a pfet's) or grows a capacitor by that fraction, with the kit's edge growth counted. Each device is moved by two of its own sigmas either way, so that every difference stands well above the rate bench's null-run floor, about 1e-6 of the rate.
 
-A transient is the rate bench with its stop chain cut at the second rise of VAP: one whole period, from the end of the first reset to the end of the second. Its tran line and options are the bench's own. On the hand sizing at tt, a period from rise to rise matched the bench's period from fall to fall to 2e-7 of its length, and a run took about a third less time (1.06 s against 1.55 s). f_pred is the rate bench itself on the plain extracted netlist, the run that sign-off makes at zero mismatch. It runs first, so that a cell whose bench can't run (a quarter of Cm, for one) stops there. Each extracted transistor and capacitor is named after the schematic device of the same model and nets whose size agrees within 0.011 um, because the layout generators round a size to the grid. A corner takes 43 runs: f_pred and two for each of the 19 transistors and 2 capacitors. The differences run six to an ngspice process, each run setting its values with ``alterparam`` and ``reset``, which spares the kit's start-up of about 0.5 s a run. Four runs of ML and MRB on the hand sizing read the same rates in one process as in four, to 5e-7.
+A transient is the rate bench with its stop chain set to one period, so that it ends at the second rise of VAP: one whole period, from the end of the first reset to the end of the second. Its window, stop chain and options are the bench's own. On the hand sizing at tt, a period from rise to rise matched the bench's period from fall to fall to 2e-7 of its length, and a run took about a third less time (1.06 s against 1.55 s). f_pred is the rate bench itself on the plain extracted netlist, the run that sign-off makes at zero mismatch. It runs first, so that a cell whose bench can't run (a quarter of Cm, for one) stops there. Each extracted transistor and capacitor is named after the schematic device of the same model and nets whose size agrees within 0.011 um, because the layout generators round a size to the grid. A corner takes 43 runs: f_pred and two for each of the 19 transistors and 2 capacitors. The differences run six to an ngspice process, each run setting its values with ``alterparam`` and ``reset``, which spares the kit's start-up of about 0.5 s a run. Four runs of ML and MRB on the hand sizing read the same rates in one process as in four, to 5e-7.
 
 Commands
 --------

@@ -28,16 +28,24 @@ ONCE = "pwl(0 0 1u 0 1.1u 3.3)"
 PULSES = "pwl(0 0 1u 0 1.1u 3.3 10m 3.3 10.0001m 0 10.1m 0 10.1001m 3.3 20m 3.3 20.0001m 0 20.1m 0 20.1001m 3.3 30m 3.3 30.0001m 0)"
 
 
-def run_bench(tmp_path, bench, drive, hold="1e15", vap=ONCE):
-    """Run a committed bench on the stand-in pixel at tt; returns (its waveforms, the run's log)."""
+def simulate(tmp_path, bench, drive, hold="1e15", vap=ONCE, iph=None):
+    """Run a committed bench on the stand-in pixel at tt, as sign-off would at iph; returns (its folder, the log)."""
     folder = kit.run_folder(tmp_path / bench)
     cell = folder / "cell.spice"
     cell.write_text(STAND_IN.format(drive=drive, hold=hold, vap=vap))
     text = floor.deck(ROOT / "benches" / f"{bench}.spice", cell, "tt")
+    if iph is not None:
+        text = text.replace("\n.end\n", f"\n.param iph={iph}\n.end\n")
     (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     log = done.stdout + done.stderr
     assert done.returncode == 0 and kit.trouble(log) is None, log[-2000:]
+    return folder, log
+
+
+def run_bench(tmp_path, bench, drive, hold="1e15", vap=ONCE, iph=None):
+    """Run a committed bench on the stand-in pixel at tt; returns (its waveforms, the run's log)."""
+    folder, log = simulate(tmp_path, bench, drive, hold, vap, iph)
     return waves.load(folder / f"{bench}.txt", waves.MEASURES[bench][1]), log
 
 
@@ -72,9 +80,11 @@ def test_rate_bench_ends_at_the_third_rise(tmp_path, monkeypatch):
     assert waves.rate(found)["rate_hz"] == pytest.approx(100.0, rel=1e-3)
 
 
-def test_rate_bench_without_events_runs_its_window(tmp_path, monkeypatch):
-    print("VAP that rises once and never falls runs the whole 220 ms and reads no rate")
+@pytest.mark.parametrize("iph, window", [(None, 0.22), ("0", 0.22), ("10p", 0.22), ("3p", 0.22 * 4 / 3), ("1p", 0.88)])
+def test_rate_bench_without_events_runs_its_window(tmp_path, monkeypatch, iph, window):
+    print(f"VAP that rises once and never falls, at {iph or 'the default'} A, runs the whole {window * 1e3:g} ms and reads no rate")
     monkeypatch.chdir(ROOT)
-    found, log = run_bench(tmp_path, "rate", "0", hold="10meg")
-    assert found["time"][-1] == pytest.approx(0.22, rel=1e-6)
+    found, log = run_bench(tmp_path, "rate", "0", hold="10meg", iph=iph)
+    assert found["time"][-1] == pytest.approx(window, rel=1e-5)
     assert waves.rate(found)["rate_hz"] == 0
+

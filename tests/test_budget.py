@@ -82,6 +82,27 @@ def test_nfet_mirror_sensitivities_have_opposite_signs(tmp_path, monkeypatch):
     assert 10 < shares["md"] < 45
 
 
+def test_period_deck_runs_the_benchs_stop_chain_for_one_period(tmp_path, monkeypatch):
+    print("three runs, each with the rate bench's window and its stop chain set to one period")
+    monkeypatch.chdir(ROOT)
+    text = budget.period_deck(BENCH, budget.PLACEHOLDER, "tt", [{"mm_a": 0.01}, {"mm_a": -0.01}, {"mm_a": 0.0}])
+    control = text[text.index(".control"):text.index(".endc")]
+    chain = (ROOT / "benches" / "rate_stop.spice").read_text().rstrip("\n")
+    assert control.count("reset\nset periods = 1\nset tstop = $&window\n" + chain + "\nwrdata period_") == 3
+    assert control.count("tran ") == 3 and "set periods = 2" not in control and ".include" not in control
+    assert [f"period_{number}.txt" in control for number in range(3)] == [True] * 3
+
+
+def test_period_deck_needs_the_benchs_window(tmp_path, monkeypatch):
+    print("a rate bench that sets no tstop for its stop chain")
+    monkeypatch.chdir(ROOT)
+    (tmp_path / "rate_stop.spice").write_text((ROOT / "benches" / "rate_stop.spice").read_text())
+    bench = tmp_path / "rate.spice"
+    bench.write_text(BENCH.read_text().replace("set tstop = $&window\n", ""))
+    with pytest.raises(budget.BudgetError, match="no 'set tstop'"):
+        budget.period_deck(bench, budget.PLACEHOLDER, "tt", [{"mm_a": 0.01}])
+
+
 def test_sigma_follows_the_area():
     print("12 mV um over 1 x 4 um is 6 mV, and 0.45 % um over 3 x 3 um is 0.15 %")
     assert budget.sigma(budget.Element("X1", "m1", "pfet_g5v0d10v5", 1.0, 4.0, "g"), TABLE) == pytest.approx(0.006)

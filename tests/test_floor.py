@@ -62,6 +62,46 @@ def test_deck_without_transient_fails(tmp_path):
         floor.deck(bench, tmp_path / "cell.spice", "tt")
 
 
+def chain_bench(folder, chain="tran 10n $tstop 0 300u\n"):
+    """A bench in folder whose transient is in a stop chain beside it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if chain is not None:
+        (folder / "chain.spice").write_text("* chain\n" + chain)
+    bench = folder / "rate.spice"
+    bench.write_text("* rate\nXdut a b pixel\n.include ../build/views/pixel.spice\n.control\nset tstop = 220m\n"
+                     "  .include chain.spice\nwrdata rate.txt v(a)\n.endc\n.end\n")
+    return bench
+
+
+def test_deck_writes_out_the_chain_beside_the_bench(tmp_path, monkeypatch):
+    print("a bench whose tran line is in its include, copied from another folder")
+    bench = chain_bench(tmp_path / "benches")
+    monkeypatch.chdir(tmp_path)
+    text = floor.deck(bench, tmp_path / "cell.spice", "tt", header="* kit\n")
+    assert ".include chain.spice" not in text
+    assert "set tstop = 220m\n* chain\ntran 10n $tstop 0 300u\nwrdata rate.txt" in text
+
+
+def test_deck_with_a_missing_include_fails(tmp_path):
+    print("a bench whose stop chain is not beside it")
+    bench = chain_bench(tmp_path / "benches", chain=None)
+    with pytest.raises(floor.FloorError, match="can't read its include chain.spice"):
+        floor.deck(bench, tmp_path / "cell.spice", "tt")
+
+
+def test_deck_with_two_transients_in_its_includes_fails(tmp_path):
+    print("a stop chain with a second tran line")
+    bench = chain_bench(tmp_path / "benches", chain="tran 10n 1m\ntran 10n 2m\n")
+    with pytest.raises(floor.FloorError, match="one tran line"):
+        floor.deck(bench, tmp_path / "cell.spice", "tt")
+
+
+def test_missing_bench_fails(tmp_path):
+    print("a bench that is not there")
+    with pytest.raises(floor.FloorError, match="can't read the bench"):
+        floor.deck(tmp_path / "none.spice", tmp_path / "cell.spice", "tt")
+
+
 def test_spread_of_rates():
     print("sigma/mean of 20, 20.002 and 19.998 Hz")
     assert floor.spread([20.0, 20.002, 19.998]) == pytest.approx(0.01, rel=1e-6)

@@ -83,11 +83,11 @@ The benches are `benches/rate`, `benches/reset` and `benches/handshake`, with `r
 
 | Bench | Figures |
 |---|---|
-| rate | `rate_hz` (period between the first two falls of VAP after the first reset; 0 when fewer than two arrive in 220 ms), `idd_na`, `first_reset_us`, and at the predicted photocurrent `rate_ratio`, `rate_dev` and `fpn_pred` |
+| rate | `rate_hz` (period between the first two falls of VAP after the first reset; 0 when fewer than two arrive in the window), `idd_na`, `first_reset_us`, and at the predicted photocurrent `rate_ratio`, `rate_dev` and `fpn_pred` |
 | reset | `vm_max_v`, `vm_min_v` from the end of the first reset to the second event after it; `vsw_v`, `swing_v` (peak less Vsw), `kick_v` (dVm) and `vdelay_v` (swing less dVm) |
 | handshake | `cycles_ok` (cycles whose edges came in four-phase order), `cycles` |
 
-The rate bench ends its run at the third rise of VAP, once two whole periods are in, and otherwise at 220 ms. Its parameter `cvm` (0 by default) puts a capacitor on VM, so `signoff sim signoff/pixel.toml rate --at cvm=10f` gives the rate's sensitivity to a load. The reset bench ends its run with an ngspice `stop when` breakpoint once VM passes 50 mV outside either rail, because the kit's photodiode model stops ngspice ('Timestep too small') near -0.1 V. A pixel that leaves the rails then reads past them and fails vm_high or vm_low with a figure instead of a crash.
+The rate bench ends its run at the third rise of VAP, once two whole periods are in, and otherwise at the end of its window. The window is 220 ms at 4 pA and above and with no photocurrent, and 220 ms x 4 pA / Iph below 4 pA, so that a run at 1 pA still holds two periods of about 180 ms. The stop chain is written once, in `benches/rate_stop.spice`, and every bench that times periods includes it inside its control block after setting `periods` and `tstop`, as do the budget's one-period runs. The rate bench's parameter `cvm` (0 by default) puts a capacitor on VM, so `signoff sim signoff/pixel.toml rate --at cvm=10f` gives the rate's sensitivity to a load. The reset bench ends its run with an ngspice `stop when` breakpoint once VM passes 50 mV outside either rail, because the kit's photodiode model stops ngspice ('Timestep too small') near -0.1 V. A pixel that leaves the rails then reads past them and fails vm_high or vm_low with a figure instead of a crash.
 
 The benches run ngspice's gear integration at reltol = 1e-5, abstol = 1e-15 and trtol = 1. The default abstol of 1 pA is a quarter of the photocurrent, and with it the limited first stage's period wanders from run to run. The numerical floor is the spread of the rate over 16 null runs of the extracted pixel at tt, whose netlists differ only by a 1 nV source in series with one gate, a different gate in each. `make test` holds it below a tenth of the smallest sigma/mean that sign-off measured, and [doc/pixel.rst](doc/pixel.rst) gives the figures.
 
