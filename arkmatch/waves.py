@@ -218,6 +218,34 @@ MEASURES = {
 }
 
 
+# Photocurrents of the linearity bench, by the names in its file names
+CURRENTS = {"1p": 1e-12, "2p": 2e-12, "4p": 4e-12, "10p": 10e-12, "20p": 20e-12, "40p": 40e-12, "100p": 100e-12}
+
+
+def proportional_error(points):
+    """Largest |r / I - k| / k over [(current, rate)] in percent, k being the least-squares slope through the origin."""
+    if len(points) < 2:
+        raise WaveError("a line through the origin needs two currents or more")
+    slope = sum(current * rate for current, rate in points) / sum(current ** 2 for current, _ in points)
+    if not slope > 0:
+        raise WaveError(f"the slope of the rate against the current is {slope:g} Hz/A")
+    return max(abs(rate / current - slope) for current, rate in points) / slope * 100
+
+
+def linearity(folder):
+    """{rate_NAME_hz, prop_err_pct} from the linearity bench's run folder, which holds one file for each current."""
+    figures, points = {}, []
+    for name, current in CURRENTS.items():
+        path = Path(folder) / f"linearity_{name}"
+        found = rate(load(path, MEASURES["rate"][1]))["rate_hz"]
+        if not found:
+            raise WaveError(f"{path}: fewer than two events after the first reset, so no rate at {name}A")
+        figures[f"rate_{name}_hz"] = found
+        points.append((current, found))
+    figures["prop_err_pct"] = proportional_error(points)
+    return figures
+
+
 def predicted(rate_hz, cell, folder, environment=os.environ):
     """{rate_ratio, rate_dev, fpn_pred} of a sign-off run of a cell's rate bench, or {} at another photocurrent.
 
@@ -239,15 +267,17 @@ def predicted(rate_hz, cell, folder, environment=os.environ):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arkmatch.waves", description="print a bench's figures as 'name = number'")
-    parser.add_argument("measure", choices=MEASURES)
-    parser.add_argument("file", help="the bench's wrdata file")
+    parser.add_argument("measure", choices=[*MEASURES, "linearity"])
+    parser.add_argument("file", help="the bench's wrdata file, or the linearity bench's run folder")
     parser.add_argument("--cell", help="the cell that a rate run simulated; adds its figures against arkmatch's prediction")
     args = parser.parse_args(argv)
-    function, columns = MEASURES[args.measure]
 
     def figures():
         if args.cell and args.measure != "rate":
             raise WaveError("--cell goes with the rate measure alone")
+        if args.measure == "linearity":
+            return linearity(args.file)
+        function, columns = MEASURES[args.measure]
         found = function(load(args.file, columns))
         if args.cell:
             found |= predicted(found["rate_hz"], args.cell, Path(args.file).parent)
