@@ -23,7 +23,7 @@ TARGET_pixel_b := 0.38
 TARGET_pixel_c := 1.6
 
 # The second and third cells have rate and reset decks of their own
-BENCHES := rate reset handshake rate_b reset_b rate_c reset_c follow settle injection leakage rate_shift
+BENCHES := rate reset handshake rate_b reset_b rate_c reset_c linearity follow settle injection leakage rate_shift
 DECKS := $(BENCHES:%=build/benches/%.spice) build/benches/rate_stop.spice
 
 # The corners of signoff/pixel.limits.toml

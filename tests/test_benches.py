@@ -88,3 +88,22 @@ def test_rate_bench_without_events_runs_its_window(tmp_path, monkeypatch, iph, w
     assert found["time"][-1] == pytest.approx(window, rel=1e-5)
     assert waves.rate(found)["rate_hz"] == 0
 
+
+def test_linearity_bench_runs_two_periods_at_every_current(tmp_path, monkeypatch):
+    print("VAP rising at 1 us, 10.1 ms and 20.1 ms ends each of the seven runs there, with a file each")
+    monkeypatch.chdir(ROOT)
+    folder, log = simulate(tmp_path, "linearity", "0", hold="10meg", vap=PULSES)
+    assert log.count("condition met") == 5 * len(waves.CURRENTS)
+    for name in waves.CURRENTS:
+        found = waves.load(folder / f"linearity_{name}", waves.MEASURES["rate"][1])
+        assert 20.1e-3 < found["time"][-1] < 20.2e-3
+        assert waves.rate(found)["rate_hz"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_linearity_bench_stretches_its_window_below_4pa(tmp_path, monkeypatch):
+    print("VAP that rises once and never falls runs 880 ms at 1 pA, 440 ms at 2 pA and 220 ms from 4 pA up")
+    monkeypatch.chdir(ROOT)
+    folder, log = simulate(tmp_path, "linearity", "0", hold="10meg")
+    for name, current in waves.CURRENTS.items():
+        found = waves.load(folder / f"linearity_{name}", waves.MEASURES["rate"][1])
+        assert found["time"][-1] == pytest.approx(0.22 * 4e-12 / min(current, 4e-12), rel=1e-5)
