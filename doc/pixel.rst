@@ -12,6 +12,9 @@ Runs named below:
 * **Sign-off S** is ``signoff run signoff/pixel.toml`` on the working tree that became this commit: the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, with ML and MRB as ``arkmatch size`` chose them (``doc/sizing.rst``).
 * **Corners F** is ``signoff sim`` of the rate, reset and handshake benches on the same extracted pixel with a scratch configuration that adds the sf and fs corners (27 C, 3.3 V) and a sigma/mean row over 60 samples at those two corners.
 * **Load M** is ``signoff sim signoff/pixel.toml rate --samples 0 --at cvm=10f`` on the same pixel: the rate bench with 10 fF more on VM.
+* **Lin A** is ``signoff sim signoff/pixel.toml linearity --corner tt,ss,ff --samples 0`` on the same pixel, before the dark-current remedy.
+* **Lin T** is Lin A's deck at tt run again with ``ngspice -b`` on one thread under ``/usr/bin/time``, to time it.
+* **Rate H** is ``signoff sim signoff/pixel.toml rate --corner tt --samples 0`` on the same pixel, once with ``--at iph=1p`` and once with ``--at iph=100p``.
 
 Runs on the hand sizing that came before, with ML at 0.42/16 um and MRB at 4.2/8 um:
 
@@ -192,6 +195,73 @@ Hand checks
 **Fill factor.** The junction is 4.2 x 4.2 um = 17.64 um2. The contact row's local interconnect covers a strip 0.17 um wide along 4.16 um of one edge, 0.707 um2, and its tab covers 0.06 x 0.17 um = 0.010 um2 more, so 16.92 um2 is open. Over the 479.6 um2 bounding box that is a fill factor of 3.53 %. A KLayout count of the hand sizing's GDS (junction less every layer from local interconnect to capm over it) gave 16.92 um2 open of 17.64 um2, and the generator draws the photodiode and its contact row the same for every sizing.
 
 **Load on VM.** Adding C to Ctot adds C * Vdelay to Q, and the slower reset ramp lowers Vdelay by about n UT * C / Ctot, so d ln f is about -C (Vdelay - n UT) / Q. With n UT near 40 mV that is -10 fF * 0.097 V / 182.5 fC = -0.53 % at tt, against -0.42 % in Load L, on the hand sizing. On the sized pixel the same sum gives -10 fF * 0.085 V / 178.5 fC = -0.48 %, against -0.38 % in Load M.
+
+Proportionality
+---------------
+
+The linearity testbench holds the pixel with the rate bench's periphery and bias, and runs the rate bench's stop chain at 1, 2, 4, 10, 20, 40 and 100 pA in one ngspice process. Each current is set with ``alterparam`` and ``reset``, runs two whole periods after the first reset and writes a file of its own. The window is the rate bench's, 220 ms from 4 pA up and 220 ms x 4 pA / Iph below, so it is 880 ms at 1 pA, where the first reset and two periods take 345 ms at tt.
+
+``python3 -m arkmatch.waves linearity`` reads the rate r at each photocurrent I as the rate bench does, from the first two falls of VAP after the first reset. It fits the line through the origin by least squares, k = sum(r I) / sum(I^2), and prints ``prop_err_pct``, the largest of ``|r / I - k| / k`` over the seven currents, in percent. The row proportionality holds it to 5 % as a stretch goal. A missing current, a file that can't be read, or a current with fewer than two events fails the post script with the file named, and no figure is printed. Note that the fit weights each current by I^2, so the 100 pA point all but sets k, and the largest deviation can't fall there.
+
+.. list-table:: Rates of Lin A
+   :header-rows: 1
+
+   * - Photocurrent (pA)
+     - tt (Hz)
+     - ss (Hz)
+     - ff (Hz)
+     - rate / Iph at tt (Hz/pA)
+   * - 1
+     - 5.794
+     - 5.099
+     - 6.620
+     - 5.794
+   * - 2
+     - 11.35
+     - 9.985
+     - 12.97
+     - 5.673
+   * - 4
+     - 22.41
+     - 19.72
+     - 25.62
+     - 5.604
+   * - 10
+     - 55.37
+     - 48.70
+     - 63.30
+     - 5.537
+   * - 20
+     - 109.6
+     - 96.35
+     - 125.4
+     - 5.481
+   * - 40
+     - 215.9
+     - 189.6
+     - 247.2
+     - 5.398
+   * - 100
+     - 519.7
+     - 454.7
+     - 596.5
+     - 5.197
+   * - k (Hz/pA)
+     - 5.236
+     - 4.585
+     - 6.007
+     -
+   * - prop_err_pct (%)
+     - 10.65
+     - 11.21
+     - 10.21
+     - limit 5 (stretch)
+
+The rate per picoampere falls steadily with the photocurrent at every corner, by 10.3 % from 1 to 100 pA at tt, so the largest deviation is at 1 pA at every corner, and the row misses its stretch limit by about a factor of two. The rates at 4 pA are those of the rate bench (Figures). These figures are on the pixel before the dark-current remedy, a compensating junction mirror on VM that is being added to the pixel, and they must be rerun on that pixel.
+
+One run of the bench, seven currents at tt, took 13.95 s of processor time on one thread (Lin T). Lin A's three corners took 46 s of processor time in all, on a machine shared with other runs. Lin A has no mismatch samples, and the bench was not run at sf or fs.
+
+**Two points by hand.** Rate H read 5.79385725 Hz at 1 pA and 519.669233 Hz at 100 pA, which are Lin A's rates at tt to all nine printed digits, so rate / Iph is 5.7939 and 5.1967 Hz/pA in both. The two points alone give k = (5.7939 x 1 + 519.67 x 100) / (1 + 100^2) = 5.1968 Hz/pA, and a deviation at 1 pA of 5.7939 / 5.1968 - 1 = 11.49 % (and -0.001 % at 100 pA). Lin A's seven points give the higher k of 5.2361 Hz/pA, because every current between lies above the line through 100 pA, so its figure at 1 pA is the lower 10.65 %.
 
 Numerical floor
 ---------------

@@ -79,13 +79,14 @@ spicelib runs ngspice and reads its raw files in the unit-device Monte Carlo. Th
 
 `signoff run signoff/pixel.toml` judges the three pixel cells and the readout against `signoff/pixel.limits.toml`, the locked specification, and against rows of the project's own that hold pixel_b and pixel_c to a rate at 4 pA of 10 to 60 Hz and VM inside the rails. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` fails CI. Every row is met, or stands in `signoff/pending`, on the extracted netlist at the tt, ss and ff corners.
 
-The benches are `benches/rate`, `benches/reset` and `benches/handshake`, with `rate_b`, `reset_b`, `rate_c` and `reset_c` for the other two cells. Each deck simulates its cell with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`. The readout's benches `leakage`, `rate_shift`, `injection`, `follow` and `settle` are described in [doc/readout.rst](doc/readout.rst), and `python -m arkmatch.readout` prints their figures. They use ngspice's KLU solver, because the VDD clamp's model joins an inner node to its strap through about 1e-10 Ohm, where the default solver once stopped.
+The benches are `benches/rate`, `benches/reset`, `benches/handshake` and `benches/linearity`, with `rate_b`, `reset_b`, `rate_c` and `reset_c` for the other two cells. Each deck simulates its cell with the row and column periphery and writes its waveforms, and `python -m arkmatch.waves` prints the figures as `name = number`. The readout's benches `leakage`, `rate_shift`, `injection`, `follow` and `settle` are described in [doc/readout.rst](doc/readout.rst), and `python -m arkmatch.readout` prints their figures. They use ngspice's KLU solver, because the VDD clamp's model joins an inner node to its strap through about 1e-10 Ohm, where the default solver once stopped.
 
 | Bench | Figures |
 |---|---|
 | rate | `rate_hz` (period between the first two falls of VAP after the first reset; 0 when fewer than two arrive in the window), `idd_na`, `first_reset_us`, and at the predicted photocurrent `rate_ratio`, `rate_dev` and `fpn_pred` |
 | reset | `vm_max_v`, `vm_min_v` from the end of the first reset to the second event after it; `vsw_v`, `swing_v` (peak less Vsw), `kick_v` (dVm) and `vdelay_v` (swing less dVm) |
 | handshake | `cycles_ok` (cycles whose edges came in four-phase order), `cycles` |
+| linearity | `prop_err_pct` (largest deviation of rate / Iph from the least-squares slope through the origin over 1, 2, 4, 10, 20, 40 and 100 pA, in percent) and the rate at each current, `rate_1p_hz` to `rate_100p_hz` |
 
 The rate bench ends its run at the third rise of VAP, once two whole periods are in, and otherwise at the end of its window. The window is 220 ms at 4 pA and above and with no photocurrent, and 220 ms x 4 pA / Iph below 4 pA, so that a run at 1 pA still holds two periods of about 180 ms. The stop chain is written once, in `benches/rate_stop.spice`, and every bench that times periods includes it inside its control block after setting `periods` and `tstop`, as do the budget's one-period runs. The rate bench's parameter `cvm` (0 by default) puts a capacitor on VM, so `signoff sim signoff/pixel.toml rate --at cvm=10f` gives the rate's sensitivity to a load. The reset bench ends its run with an ngspice `stop when` breakpoint once VM passes 50 mV outside either rail, because the kit's photodiode model stops ngspice ('Timestep too small') near -0.1 V. A pixel that leaves the rails then reads past them and fails vm_high or vm_low with a figure instead of a crash.
 
