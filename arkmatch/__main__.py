@@ -167,18 +167,6 @@ def run_size(args):
         print(f"size: {out / f'{cell}.toml'}")
 
 
-def check_log(args):
-    """Fail on an ngspice log whose results are worthless, such as an operating point that found no solution."""
-    try:
-        text = Path(args.file).read_text(errors="replace")
-    except OSError as error:
-        raise kit.KitError(f"{args.file}: can't read the log ({error.strerror})") from None
-    found = kit.trouble(text)
-    if found:
-        raise kit.KitError(f"{args.file}: {found}")
-    print(f"log: {args.file} holds no failed analysis")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arkmatch")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -251,9 +239,6 @@ def main(argv=None):
     four.add_argument("--jobs", type=int, help="parallel runs (default: all cores)")
     four.add_argument("--runs", default="build/alone/runs", help="folder of the run folders")
     four.set_defaults(run=run_alone)
-    seven = commands.add_parser("log", help="fail on an ngspice log whose results are worthless")
-    seven.add_argument("file")
-    seven.set_defaults(run=check_log)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -129,3 +130,26 @@ def mim_capacitance(w, l, passives="typ", kit="sky130"):
         values[key] = float(found[1]) + float(found[2])
     grow = values["sw_cap_mim_dw"] * 1e6
     return values["sw_cap_mim_ca"] * (w + grow) * (l + grow)
+
+
+def main(argv=None):
+    """Fail on an ngspice log whose results are worthless, such as an operating point that found no solution."""
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1:
+        print("usage: python3 -m arkmatch.kit LOG", file=sys.stderr)
+        return 2
+    try:
+        text = Path(args[0]).read_text(errors="replace")
+    except OSError as error:
+        print(f"Error: {args[0]}: can't read the log ({error.strerror})", file=sys.stderr)
+        return 1
+    found = trouble(text)
+    if found:
+        print(f"Error: {args[0]}: {found}", file=sys.stderr)
+        return 1
+    print(f"log: {args[0]} holds no failed analysis")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -55,9 +55,6 @@ C {lab_pin.sym} 400 -20 0 0 {name=l15 sig_type=std_logic lab=ack_y}
 C {lab_pin.sym} 400 20 0 0 {name=l16 sig_type=std_logic lab=req_x_n}
 C {lab_pin.sym} 400 60 0 0 {name=l17 sig_type=std_logic lab=ack_x}
 C {code_shown.sym} -760 260 0 0 {name=sim only_toplevel=false value=".option reltol=1e-5 abstol=1e-15
-* Start from the idle state, with VAP high, because the operating point at ff, -40 C
-* found no solution from the default guess
-.nodeset v(xdut.vap)=3.3 v(xdut.n1)=0
 .control
 set numdgt=7
 op

@@ -453,6 +453,23 @@ fill_rings [concat mrb $row_feedback] mvnsd nwell
 fill_rings [concat mrb $row_reset mp2] mvnsd nwell
 fill_rings $row_logic mvpsd ""
 
+# Bridge rings that meet across the VDD rail
+# A first-stage p ring and a ring of the row above can end a corner apart,
+# closer than the 0.27 um that tap needs, so the tap is joined between them.
+foreach lower $row_p {
+    foreach upper [concat mrb $row_feedback] {
+        set low [expr {max([fet $lower ring_high], [fet $upper ring_low]) - 0.145}]
+        set high [expr {min([fet $lower ring_high], [fet $upper ring_low]) + 0.145}]
+        if {$high <= $low} continue
+        foreach {from to} [list [fet $lower ring_right] [fet $upper ring_left] [fet $upper ring_right] [fet $lower ring_left]] {
+            set gap [expr {$to - $from - 0.29}]
+            if {$gap > 0.0005 && $gap < 0.27} {
+                rect mvnsd [expr {$from - 0.145}] $low [expr {$to + 0.145}] $high
+            }
+        }
+    }
+}
+
 # Join the wells of MRB, the feedback row and the reset row
 set well_left [expr {min(min([fet mp3 ring_left], [fet mrst ring_left]) - $nwell_margin, [fet mrb ring_right])}]
 rect nwell $well_left $rail_p [expr {$right + $nwell_margin}] $reset_well_top

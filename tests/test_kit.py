@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from arkmatch import kit
-from arkmatch.__main__ import main
 
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "pixel.limits.toml"
@@ -82,13 +81,13 @@ def test_trouble_passes_gmin_stepping_that_recovers():
 
 
 def test_log_command(tmp_path, capsys):
-    print("python -m arkmatch log fails on a failed operating point and on a missing log, and passes a clean one")
+    print("python3 -m arkmatch.kit fails on a failed operating point and on a missing log, and passes a clean one")
     clean = tmp_path / "clean.log"
     clean.write_text("Note: Starting dynamic gmin stepping\nivm_fa = 8.36\n")
     failed = tmp_path / "failed.log"
     failed.write_text("Warning: True gmin stepping failed\nWarning: source stepping failed\nivm_fa = 8.05e+07\n")
-    assert main(["log", str(clean)]) == 0
-    assert main(["log", str(failed)]) == 1
+    assert kit.main([str(clean)]) == 0
+    assert kit.main([str(failed)]) == 1
     assert "source stepping failed" in capsys.readouterr().err
-    assert main(["log", str(tmp_path / "missing.log")]) == 1
+    assert kit.main([str(tmp_path / "missing.log")]) == 1
     assert "can't read the log" in capsys.readouterr().err
