@@ -28,7 +28,7 @@ CELL_BENCHES := rate reset dark
 BENCHES := $(CELL_BENCHES) handshake $(foreach suffix,b c,$(CELL_BENCHES:%=%_$(suffix))) linearity follow settle injection leakage rate_shift
 DECKS := $(BENCHES:%=build/benches/%.spice) build/benches/rate_stop.spice
 
-# The corners of signoff/pixel.limits.toml
+# The corners of signoff/pixel.limits.toml; a fault's build may predict fewer
 CORNERS := tt ss ff
 PREDICTIONS := $(foreach cell,$(CELLS),$(CORNERS:%=build/predict/$(cell)/%.toml))
 SIZINGS := $(CELLS:%=build/sizings/%.toml)
@@ -129,7 +129,7 @@ predict: $(PREDICTIONS)
 # Each cell is predicted with its own rate deck: rate, rate_b or rate_c
 build/predict/%/tt.toml build/predict/%/ss.toml build/predict/%/ff.toml: build/extracted/%.spice build/views/%.spice sizings/%.toml \
 		benches/rate.spice benches/rate_b.spice benches/rate_c.spice $(PREDICT_SOURCES) | $(VENV)/installed
-	$(PYTHON) -m arkmatch predict --cell $* --bench benches/$(subst pixel,rate,$*).spice --record-errors
+	$(PYTHON) -m arkmatch predict --cell $* --bench benches/$(subst pixel,rate,$*).spice --record-errors $(CORNERS:%=--corner %)
 
 # Size every cell from the plan into build/sizings, which sign-off compares with the committed sizings
 SIZE_SOURCES := arkmatch/size.py arkmatch/budget.py arkmatch/sizing.py arkmatch/floor.py arkmatch/kit.py arkmatch/waves.py \

@@ -9,6 +9,45 @@ The capacitors make up the slope term, which scales the charge per event. The tr
 
 Two terms lie outside the kit's Monte Carlo: the photocurrent, whose bench source is ideal, and the photodiode's capacitance, which the kit does not vary. They are stated parameters, zero by default (``--photocurrent-sigma`` and ``--photodiode-sigma`` of ``arkmatch budget``, in percent). They are printed apart and never enter fpn_pred or a comparison with Monte Carlo.
 
+With the dark-current mirror
+----------------------------
+
+The pixel now holds a dark-current mirror on VM (``doc/pixel.rst``, Dark-current mirror). MK1 and MK2 are thick-oxide pfets like the others, so the budget moves their thresholds as it moves every transistor's, and D2, a ``diode_pw2nd_05v5`` like the photodiode, is told apart from it by its cathode, which is not on VM. The largest shares of the pixel with ML at 0.82/16 um and MRB at 1.62/8 um are these (CI-07fe8ce, ``make views``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MRB (%)
+     - ML (%)
+     - MK2 (%)
+     - MK1 (%)
+     - Cfb (%)
+     - fpn_pred (%)
+   * - tt
+     - 0.489
+     - 0.463
+     - 0.182
+     - 0.180
+     - 0.080
+     - 0.725
+   * - ss
+     - 0.466
+     - 0.446
+     - 0.184
+     - 0.182
+     - 0.082
+     - 0.700
+   * - ff
+     - 0.514
+     - 0.480
+     - 0.169
+     - 0.167
+     - 0.078
+     - 0.747
+
+The figures in the rest of this page (Predict V, MC-300, the hand check and the cost) are of the pixel before the mirror and were not run again.
+
 Sensitivities
 -------------
 
@@ -41,6 +80,9 @@ It fails when the prediction is missing, garbled, made for another cell or corne
 
 Runs named below:
 
+* **CI-07fe8ce** is ``.ci/run`` on a clean clone of commit 07fe8ce, the pixel with the dark-current mirror: ``make views`` writes the predictions, and ``signoff run`` holds them against 60 samples at tt, ss and ff.
+* **Fault T** is ``signoff run --only faults`` with a scratch copy of ``signoff/pixel.toml`` that keeps the faults drop_l and swap_w_l alone, on the working tree of the commit after 07fe8ce, which adds fpn_prediction_tt. Its clean run was stopped once both faults had reported.
+* **Alone MK2** is ``python -m arkmatch alone --cell pixel --device mk2 --corner tt --samples 100`` on the same tree.
 * **Predict V** is ``make views`` on the working tree that became this commit, which runs ``arkmatch predict`` for the three cells at tt, ss and ff. The pixel's ML and MRB are those that ``arkmatch size`` chose (``doc/sizing.rst``).
 * **MC-300** is ``make mc`` on the same tree: ``signoff sim signoff/pixel.toml rate rate_b rate_c --samples 300 --out build/mc``, then ``python -m arkmatch.bias build/mc/spec/values.csv``. It took 15 min 53 s on 8 workers and 122.4 core-minutes.
 * **Alone MRB** is ``python -m arkmatch alone --cell pixel --device mrb --samples 300 --corner tt``, seeds 1 to 300, and **Alone ML** the same for ML.
@@ -257,7 +299,7 @@ Identical runs are reused from ``build/predict/memo``, where arkmatch keeps ever
 Planted faults
 --------------
 
-Sign-off S ran the three faults of the prediction:
+CI-07fe8ce ran the three faults of the prediction on the pixel with the dark-current mirror, and Fault T the two that now target the row at tt alone. Both patches change arkmatch's area term, which moves every corner alike, so swap_w_l and drop_l are judged by fpn_prediction_tt, a copy of fpn_prediction at tt, and their build predicts the pixel at tt alone. That spares two thirds of their Monte Carlo runs.
 
 .. list-table::
    :header-rows: 1
@@ -269,12 +311,12 @@ Sign-off S ran the three faults of the prediction:
    * - inv1_short_l_predicted
      - MN1 and MP1 at L = 0.5 um (``tests/faults/inv1_short_l.patch``)
      - spec:fpn_predicted
-     - Missed, and listed in ``signoff/pending``. fpn_pred read 0.736 % at tt and 0.693 % at ss, far under the 2 % limit and beside the 0.68 % and 0.64 % that the Monte Carlo of inv1_short_l measured, because the relative reset cancels the first inverter's threshold. At ff the prediction could not be made: one of its runs stopped in ngspice ('Timestep too small') as VM passed under the rail, so the row errors there.
+     - Missed, and listed in ``signoff/pending``. fpn_pred read 0.753 % at tt and 0.717 % at ss, far under the 2 % limit and beside the 0.65 % and 0.62 % that the Monte Carlo of inv1_short_l measured, because the relative reset cancels the first inverter's threshold. At ff the prediction could not be made: one of its runs stopped in ngspice ('Timestep too small') as VM passed under the rail, so the row errors there.
    * - swap_w_l
      - arkmatch's area term takes L for W and W for L (``tests/faults/swap_w_l.patch``)
-     - spec:fpn_prediction
-     - Missed, and listed. The kit's law depends on W * L alone, so no sigma changes, and fpn_prediction read 0.966 over 60 samples as in the clean run.
+     - spec:fpn_prediction_tt
+     - Missed, and listed. The kit's law depends on W * L alone, so no sigma changes, and fpn_prediction_tt read 1.149 over 60 samples, as fpn_prediction did at tt in the clean run.
    * - drop_l
      - arkmatch's area term uses W alone (``tests/faults/drop_l.patch``)
-     - spec:fpn_prediction
-     - Caught. fpn_pred rose to 2.43, 2.33 and 2.54 % at tt, ss and ff, and fpn_prediction read 0.283 over 60 samples at each corner, under 0.8. Against MC-300's measured sigma the ratio is 0.297 to 0.298, outside the 0.66 to 1.69 that a prediction fault must reach to count.
+     - spec:fpn_prediction_tt
+     - Caught. fpn_prediction_tt read 0.356 over 60 samples, under 0.8. On the pixel before the mirror, fpn_pred rose to 2.43, 2.33 and 2.54 % at tt, ss and ff under this patch, and against MC-300's measured sigma the ratio was 0.297 to 0.298, outside the 0.66 to 1.69 that a prediction fault must reach to count.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-*Design review of the architecture* lists fourteen findings: R1 to R9 from its first round, and R10 to R14 from its second round, after the first stage was current-limited. A second review of the plan raised four more cases (C1 to C4 below), all of which held. These tables give each one in the project's terms, with the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose block is not built yet names the open item that holds it. Rows that cite Sign-off T, Sign-off R, Corners E or Load L give the figures of the hand sizing (ML 0.42/16 um, MRB 4.2/8 um) that came before ``arkmatch size`` chose the pixel's ML and MRB, and ``doc/pixel.rst`` gives the sized pixel's figures.
+*Design review of the architecture* lists fourteen findings: R1 to R9 from its first round, and R10 to R14 from its second round, after the first stage was current-limited. A second review of the plan raised four more cases (C1 to C4 below), all of which held. Its third round, R15 to R20, covers the hand-over views, the hot end and the dichromatic pixel, and the two findings of the hot end, R17 and R20, are answered below; the others wait for the blocks they concern. These tables give each one in the project's terms, with the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose block is not built yet names the open item that holds it. Rows that cite Sign-off T, Sign-off R, Corners E or Load L give the figures of the hand sizing (ML 0.42/16 um, MRB 4.2/8 um) that came before ``arkmatch size`` chose the pixel's ML and MRB, and ``doc/pixel.rst`` gives the sized pixel's figures.
 
 Runs named below:
 
@@ -180,6 +180,47 @@ Findings of the project's own runs
      - The followers are one subcircuit with two parameter sets. In a probe of two instances of one parameterised subcircuit, Netgen compared both flattened devices with the subcircuit's default sizes (Probe G), so LVS of the readout would fail on sizes.
      - ``python -m arkmatch flatten`` expands the readout into one flat subcircuit with each instance's parameters, and sign-off takes that as the readout's schematic. The layout generator draws from the same devices.
      - Probe G in ``doc/readout.rst``, ``tests/test_flatten.py``, sign-off's lvs
+   * - P3
+     - The kit's pfet bin at 0.8 um doubles the dark-current mirror's gain at ss
+     - high
+     - With MK1 and MK2 at 0.8/2 um, the dark bench read +19.5 pA into VM at ss and 85 C, and the rate at 4 pA read 0 at tt and ss. The kit's model gave MK2, with 2.3 V across it, an impact-ionization current of 1.4 times its 14 pA drain current (Probe K4).
+     - MK1 and MK2 are 0.7/2 um, where a mirror of two pfets copies 1.21 to 1.33 times its input at tt, ss and ff, with 12 pA or 0.05 pA in. Of the widths from 0.42 to 2 um only 0.8 um stands out, with 2.9 at ss (Probe K4). The plan gives the reason.
+     - Probe K4 in ``doc/pixel.rst``, rate_hot and junction_vm in every ``signoff run``
+   * - P4
+     - The dark-current mirror's mismatch spreads the dark current of single pixels at 85 C
+     - medium
+     - The mirror copies about 14 pA at 85 C, and its two thresholds, 10.5 mV each for one sigma, spread the copy by about 27 % by hand, some 4 pA against the 4 pA of light.
+     - None yet. Hot S measured a sigma/mean of 72.6 % at tt and 85 C over 60 samples, rates from 0 to 56.7 Hz. Every row at 85 C is nominal, and fpn_4pa is specified at 27 C, so no row fails. Larger mirror transistors would narrow it, and the 625 um2 bounding box leaves no room for them.
+     - Hot S in ``doc/pixel.rst``
+   * - P5
+     - The dark bench's operating point finds no solution at ff and -40 C
+     - low
+     - At ff and -40 C ngspice's gmin and source stepping fail, before the mirror as after it, and the bench printed the solver's last guess, about 8e7 fA.
+     - The bench's post script, ``python3 -m arkmatch.kit``, fails a run whose log says that source stepping failed. The rows print 27 C and 85 C only.
+     - Hot O in ``doc/pixel.rst``, ``tests/test_kit.py``
+
+Third review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 24 24
+
+   * - #
+     - Case
+     - What held
+     - What the project does
+     - Covered by
+   * - R17
+     - The behavioural model's dark current was extrapolated and never checked
+     - The net junction current into VM follows neither junction's law once the remedy is in.
+     - The rows junction_vm, junction_vm_b and junction_vm_c print the net current into VM from an operating point with VM at 1.0 V, at 27 C and 85 C, at tt, ss and ff, for the model of the hand-over views to take.
+     - Hot O in ``doc/pixel.rst``, every ``signoff run``
+   * - R20
+     - The kit's junction-diode models cannot sit with their anode on a picoampere node
+     - A ``diode_pd2nw_05v5`` from VM to VDD, the plan's remedy, stalled the rate bench with the default solver and with KLU (Probe K1, Probe K2).
+     - The remedy is a mirror of a second ``diode_pw2nd_05v5`` junction, anode on VSS, into VM through a pfet's drain, which the MOS model computes without an inner node. P1's metal strap was not tried on VM, because it passes the inner node's rounding error on to VM, where only a driven node like PAD can absorb it.
+     - Probe K1, Probe K2 and Hot M in ``doc/pixel.rst``
 
 Rate against a hand calculation
 -------------------------------

@@ -9,6 +9,13 @@ from VM, where Vdelay is the reset's overshoot past Vsw, and the rate is f = Iph
 
 Runs named below:
 
+* **CI-07fe8ce** is ``.ci/run`` on a clean clone of commit 07fe8ce with an empty HOME: ``make test``, so sign-off at tt, ss and ff with 60 mismatch samples, on the pixel with the dark-current mirror and the sizes of ``arkmatch size`` for it.
+* **Hot M**, **Hot N** and **Hot O** are ``signoff sim signoff/pixel.toml`` of ``rate rate_b rate_c`` (``--at temp=85 --at iph=4p,1p,0``), ``reset reset_b reset_c`` (``--at temp=85``) and ``dark dark_b dark_c`` (``--at temp=-40,27,85``) at tt, ss and ff with no mismatch samples, on the extracted cells of commit 07fe8ce.
+* **Hot P** is ``signoff sim signoff/pixel.toml rate --corner tt --at temp=85`` with sign-off's 60 mismatch samples, on the pixel of commit 5b4d141, before the mirror.
+* **Hot S** is ``signoff sim signoff/pixel.toml rate --corner tt --at temp=85`` with sign-off's 60 mismatch samples, on the same pixel.
+* **Probe K0** to **Probe K5** are probes made while choosing the remedy, outside sign-off: K0 an operating point of single junctions at 27 and 85 C, K1 and K2 the rate bench on the schematic view with a ``diode_pd2nw_05v5`` on VM, K3 operating points of the schematic view with the mirror, K4 a mirror of two pfets at widths of 0.42 to 2 um and the dark bench's devices at ss and 85 C, and K5 a sweep of MK1's gate voltage for its subthreshold slope at tt and 27 C.
+* **Alone MK2** is ``python -m arkmatch alone --cell pixel --device mk2 --corner tt --samples 100``, seeds 1 to 100, on the same pixel.
+* **Rate J** is ``signoff sim signoff/pixel.toml rate --corner tt --samples 0 --at iph=1p,100p`` on the same pixel.
 * **Sign-off S** is ``signoff run signoff/pixel.toml`` on the working tree that became this commit: the extracted pixel at tt, ss and ff, 60 mismatch samples at each corner, with ML and MRB as ``arkmatch size`` chose them (``doc/sizing.rst``).
 * **Corners F** is ``signoff sim`` of the rate, reset and handshake benches on the same extracted pixel with a scratch configuration that adds the sf and fs corners (27 C, 3.3 V) and a sigma/mean row over 60 samples at those two corners.
 * **Load M** is ``signoff sim signoff/pixel.toml rate --samples 0 --at cvm=10f`` on the same pixel: the rate bench with 10 fF more on VM.
@@ -37,6 +44,12 @@ Devices
    * - D1
      - 4.2 x 4.2
      - photodiode, ``diode_pw2nd_05v5``, cathode on VM
+   * - D2
+     - 3.6 x 3.6
+     - the dark-current mirror's reference, ``diode_pw2nd_05v5`` under a metal1 plate, cathode on RK
+   * - MK1, MK2
+     - 0.7/2
+     - the dark-current mirror, MK1 diode-connected on RK and MK2 from VDD into VM
    * - Cm
      - 10.5 x 10.5
      - integrating capacitor, 226.8 fF
@@ -47,10 +60,10 @@ Devices
      - 0.42/16, 0.42/4
      - first stage; MN1's length raises Vsw
    * - ML
-     - 0.74/16
+     - 0.82/16
      - limiter in series with MP1, about 1 nA from VB; width from ``arkmatch size``
    * - MRB
-     - 1.47/8
+     - 1.62/8
      - reset source from VB, a few nA; width from ``arkmatch size``
    * - MRST, MLR
      - 0.42/1, 0.42/2
@@ -79,7 +92,7 @@ Vsw sits where MN1 carries the limiter's current. At 0.42/4 um that was 0.54 V a
 Figures
 -------
 
-All figures are on the extracted pixel, from Sign-off S, and from Corners F at sf and fs.
+All figures in this section are on the extracted pixel before the dark-current mirror, with ML at 0.74/16 um and MRB at 1.47/8 um, from Sign-off S, and from Corners F at sf and fs. The figures of the pixel with the mirror are in Dark-current mirror below.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +216,7 @@ The linearity testbench holds the pixel with the rate bench's periphery and bias
 
 ``python3 -m arkmatch.waves linearity`` reads the rate r at each photocurrent I as the rate bench does, from the first two falls of VAP after the first reset. It fits the line through the origin by least squares, k = sum(r I) / sum(I^2), and prints ``prop_err_pct``, the largest of ``|r / I - k| / k`` over the seven currents, in percent. The row proportionality holds it to 5 % as a stretch goal. A missing current, a file that can't be read, or a current with fewer than two events fails the post script with the file named, and no figure is printed. Note that the fit weights each current by I^2, so the 100 pA point all but sets k, and the largest deviation can't fall there.
 
-.. list-table:: Rates of Lin A
+.. list-table:: Rates of CI-07fe8ce, with Lin A's before the mirror
    :header-rows: 1
 
    * - Photocurrent (pA)
@@ -211,57 +224,67 @@ The linearity testbench holds the pixel with the rate bench's periphery and bias
      - ss (Hz)
      - ff (Hz)
      - rate / Iph at tt (Hz/pA)
+     - before the mirror, tt (Hz/pA)
    * - 1
-     - 5.794
-     - 5.099
-     - 6.620
+     - 5.547
+     - 4.886
+     - 6.347
+     - 5.547
      - 5.794
    * - 2
-     - 11.35
-     - 9.985
-     - 12.97
+     - 11.12
+     - 9.781
+     - 12.72
+     - 5.558
      - 5.673
    * - 4
-     - 22.41
-     - 19.72
-     - 25.62
+     - 22.22
+     - 19.54
+     - 25.43
+     - 5.556
      - 5.604
    * - 10
-     - 55.37
-     - 48.70
-     - 63.30
+     - 55.32
+     - 48.61
+     - 63.31
+     - 5.532
      - 5.537
    * - 20
-     - 109.6
-     - 96.35
-     - 125.4
+     - 109.7
+     - 96.37
+     - 125.7
+     - 5.487
      - 5.481
    * - 40
-     - 215.9
-     - 189.6
-     - 247.2
+     - 216.4
+     - 189.8
+     - 248.0
+     - 5.410
      - 5.398
    * - 100
-     - 519.7
-     - 454.7
-     - 596.5
+     - 521.2
+     - 455.4
+     - 599.1
+     - 5.212
      - 5.197
    * - k (Hz/pA)
+     - 5.250
+     - 4.599
+     - 6.035
+     - 
      - 5.236
-     - 4.585
-     - 6.007
-     -
    * - prop_err_pct (%)
-     - 10.65
-     - 11.21
-     - 10.21
+     - 5.85
+     - 6.53
+     - 5.42
      - limit 5 (stretch)
+     - 10.65
 
-The rate per picoampere falls steadily with the photocurrent at every corner, by 10.3 % from 1 to 100 pA at tt, so the largest deviation is at 1 pA at every corner, and the row misses its stretch limit by about a factor of two. The rates at 4 pA are those of the rate bench (Figures). These figures are on the pixel before the dark-current remedy, a compensating junction mirror on VM that is being added to the pixel, and they must be rerun on that pixel.
+The mirror took the photodiode's 40 fA of dark current off the 1 pA point, where it had added 4 %, so prop_err_pct fell from 10.2 to 11.2 % (Lin A) to 5.4 to 6.5 % (CI-07fe8ce). The row still misses its 5 % stretch limit at every corner, and is printed as missed, because the rate per picoampere still falls by 6 % from 2 to 100 pA. At 100 pA the period is 1.9 ms, and the reset of about 55 us (Sizing), during which VM does not integrate, is 3 % of it. That estimate accounts for about half of the fall, and the rest was not traced. With the dark current gone, the largest deviation is at 2 pA at tt and ff, no longer at 1 pA.
 
-One run of the bench, seven currents at tt, took 13.95 s of processor time on one thread (Lin T). Lin A's three corners took 46 s of processor time in all, on a machine shared with other runs. Lin A has no mismatch samples, and the bench was not run at sf or fs.
+One run of the bench, seven currents at tt, took 13.95 s of processor time on one thread on the pixel before the mirror (Lin T). Neither run has mismatch samples, and the bench was not run at sf or fs.
 
-**Two points by hand.** Rate H read 5.79385725 Hz at 1 pA and 519.669233 Hz at 100 pA, which are Lin A's rates at tt to all nine printed digits, so rate / Iph is 5.7939 and 5.1967 Hz/pA in both. The two points alone give k = (5.7939 x 1 + 519.67 x 100) / (1 + 100^2) = 5.1968 Hz/pA, and a deviation at 1 pA of 5.7939 / 5.1968 - 1 = 11.49 % (and -0.001 % at 100 pA). Lin A's seven points give the higher k of 5.2361 Hz/pA, because every current between lies above the line through 100 pA, so its figure at 1 pA is the lower 10.65 %.
+**Two points by hand.** Rate H read 5.79385725 Hz at 1 pA and 519.669233 Hz at 100 pA before the mirror, Lin A's rates at tt to all nine printed digits. On the pixel with the mirror, Rate J read 5.5471 Hz at 1 pA and 521.2 Hz at 100 pA, CI-07fe8ce's linearity rates at tt to the printed digits. The two points alone give k = (5.5471 x 1 + 521.20 x 100) / (1 + 100^2) = 5.2120 Hz/pA and a deviation at 1 pA of 5.5471 / 5.2120 - 1 = 6.43 %. The seven points give the higher k of 5.2504 Hz/pA, because every current between lies above the line through 100 pA, so the bench's figure at 1 pA is the lower 5.65 %, and its largest, 5.85 %, falls at 2 pA.
 
 Numerical floor
 ---------------
@@ -296,10 +319,123 @@ Numerical floor
 
 Floor A was measured with the same tool, so its null runs differ from the architecture's 16 runs (0.075 %) in the gates chosen, and it found a floor 13 times lower. On the schematic of this pixel, Probe S gave 13 % with ngspice's default abstol and trtol, 0.0008 % with abstol 1e-15, 0.02 % with the stop at the third rise but default trtol, and 0.00001 % with trtol 1 as well, which is why the bench keeps all three. The machine was shared with other runs during every floor, so the times are upper bounds for one thread. The means of 2.2 and 2.29 s are a little over the 2 s a run that the budget allows.
 
+Dark-current mirror
+-------------------
+
+The photodiode's reverse current discharges VM as light does, and it grows about 350 times from 27 C to 85 C (The hot end, below). The mirror cancels it with a current of the opposite sign that follows the same law. D2 is a second ``diode_pw2nd_05v5`` junction, with its anode on VSS like D1's, under a metal1 plate tied to the island's VSS ring so that no light reaches it. MK1, diode-connected from VDD, supplies D2's leakage and sets the gate node RK, and MK2 copies that current from VDD into VM. Both junctions are the kit's same model, so the compensation tracks the photodiode over temperature and process, and no corner moves either junction's current by more than 0.12 % (Hot C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - Reason
+   * - D2
+     - 3.6 x 3.6
+     - MK2 carries about 1.2 times MK1's current, because its drain sits 2 V lower, so D2 leaks 0.76 times as much as D1 and the rest still discharges VM at every corner
+   * - MK1, MK2
+     - 0.7/2
+     - MLR's length, so that both stack in MLR's column of the island. 1 um is too wide for the 625 um2 bounding box, and at 0.8 um the kit's model bin at ss gives MK2 an impact-ionization current of 1.4 times its drain current, which doubled the mirror's gain (Probe K4)
+
+The layout draws MK2 and MK1 over MLR in its column, with their rings and wells joined to MLR's, and D2 over the photodiode in the same p-well. The VSS ring of the island still closes around every diffusion of VM, now D1, MLR's drain and MK2's drain (``make layout-check``). The bounding box grew from 24.26 x 19.77 um to 24.26 x 25.39 um, 616.0 um2, so the fill factor fell from 3.53 % to 2.75 %. pixel_b is 682.7 um2 and pixel_c 585.8 um2, and the 625 um2 row holds the pixel alone.
+
+**Every row after the change.** CI-07fe8ce ran every row of the three cells at 27 C on the pixel with the mirror and the new sizes. All are met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cell
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - rate at 4 pA (Hz)
+     - pixel / b / c
+     - 22.22 / 21.32 / 22.07
+     - 19.54 / 18.80 / 19.50
+     - 25.43 / 24.31 / 25.17
+     - 10 to 60
+   * - rate at 3 pA (Hz)
+     - pixel
+     - 16.67
+     - 14.67
+     - 19.08
+     - 10 to 60 (stretch)
+   * - sigma/mean, 60 samples (%)
+     - pixel
+     - 0.833
+     - 0.804
+     - 0.853
+     - 2
+   * - fpn_pred (%)
+     - pixel
+     - 0.725
+     - 0.700
+     - 0.747
+     - 2
+   * - sigma of rate_dev, 60 samples
+     - pixel / b / c
+     - 1.149 / 1.176 / 1.054
+     - 1.148 / 1.175 / 1.059
+     - 1.144 / 1.165 / 1.045
+     - 0.8 to 1.3333
+   * - mean of rate_ratio, 60 samples
+     - pixel / b / c
+     - 1.0008 / 1.0001 / 0.9989
+     - 1.0007 / 1.0001 / 0.9990
+     - 1.0008 / 1.0002 / 0.9989
+     - 0.99 to 1.01
+   * - VM lowest (V)
+     - pixel / b / c
+     - 0.296 / 0.308 / 0.328
+     - 0.308 / 0.318 / 0.346
+     - 0.284 / 0.297 / 0.311
+     - at least 0
+   * - VM highest (V)
+     - pixel / b / c
+     - 1.253 / 1.285 / 1.285
+     - 1.288 / 1.318 / 1.323
+     - 1.217 / 1.253 / 1.246
+     - at most 3.3
+   * - supply at 4 pA (nA)
+     - pixel
+     - 1.55
+     - 1.36
+     - 1.75
+     - 5 (stretch)
+   * - handshake cycles in order
+     - pixel
+     - 5
+     - 4
+     - 5
+     - at least 3
+   * - rate with no light (Hz)
+     - pixel
+     - 0
+     - 0
+     - 0
+     - no limit (stretch)
+
+The sigma/mean of 60 samples rose from 0.66 to 0.72 % to 0.80 to 0.85 %, of which the mirror's own mismatch is the larger part, and sigma of rate_dev rose with it, because the budget's share for the mirror is low by about a quarter (below). The bounding box of the pixel is 616.0 um2 against the 625 um2 of pixel_area.
+
+**Why a mirror, not a junction to VDD.** The plan was a ``diode_pd2nw_05v5`` junction from VM to an n-well on VDD. The kit's diode model carries a series resistance of a few times 1e-11 Ohm on its anode side, which here is VM. Its conductance of about 1e10 S then sits beside the few times 1e-7 S of VM's capacitance over a time step, so the solver can't resolve VM's own equation (R20 of the design review). Two attempts confirmed it, both on the schematic view at tt and 85 C with a 4 x 4 um ``diode_pd2nw_05v5`` from VM to VDD:
+
+* Probe K1, the rate bench under sign-off's options, made no progress past the first events in 11 minutes of processor time per run and was stopped.
+* Probe K2, the same deck with ngspice's KLU solver, reached 17.7 us of simulated time in 180 s and was stopped.
+
+A pfet's drain junction has no inner node, but the thick-oxide pfet's model gives it about 200 times less sidewall current than ``diode_pd2nw_05v5``: a 10 um wide drain and source carried 0.13 pA at 85 C (Probe K0), so 14 pA would need several hundred um2. The mirror keeps every kit junction with its anode on VSS, the safe case, and MK2's drain, which the MOS model computes without an inner node, is the only new device on VM.
+
+**Cost in mismatch.** MK1 and MK2 work in deep subthreshold, so a threshold difference between them moves the copied current by exp(dVth / (n UT)). At 27 C the copied current is about 1 % of the 4 pA, and arkmatch's budget gives each of MK1 and MK2 a share of 0.17 to 0.18 % at tt, ss and ff, with d ln f / dVth of +0.174 /V for MK2 and -0.172 /V for MK1 at tt. The two together carry 10.1 to 13.6 % of the pixel's variance, 27.3 to 34.0 % of pixel_b's and 2.2 to 3.5 % of pixel_c's (CI-07fe8ce). ``arkmatch size`` widened ML and MRB to make up for it in the pixel (0.82/16 and 1.62/8 um against 0.74/16 and 1.47/8 um), but the devices it does not size now give 0.285 % alone, so pixel_b's earlier target of 0.38 % is out of reach and pixel_b is sized for 0.46 %.
+
+By hand, MK2's sensitivity is the copied current over n UT and the photocurrent. At the dark bench's operating point at tt and 27 C, MK2 carries 42.4 fA and MK1 34.1 fA, the mirror's gain being 1.24 (Hot O), and MK1's gate sweep gives n = 1.80 (Probe K5). That makes d ln f / dVth = 42.4 fA / (1.80 * 25.9 mV * 4 pA) = 0.228 /V for MK2, 31 % more than the budget's 0.174 /V. A Monte Carlo with MK2 alone varying measured 0.231 % against the budget's share of 0.182 %, 1.27 times (95 % interval 1.11 to 1.47, Alone MK2), which agrees with the hand figure and not with the budget. The budget's sensitivity for the mirror is therefore low by about a quarter, and the cause was not found. It is why the Monte Carlo over the prediction rose from 0.966 to 1.14 to 1.15 for the pixel and to 1.16 to 1.18 for pixel_b, whose mirror carries the largest part of the variance, still inside the 0.8 to 1.3333 of fpn_prediction (CI-07fe8ce).
+
+Note that the same mismatch sets the pixel-to-pixel spread of the dark current at 85 C. There MK2 copies about 14 pA, and by hand the mirror's ratio spreads by sqrt(2) * 10.5 mV / (1.80 * 30.9 mV), about 27 % for one sigma, so the net dark current of single pixels spreads by about 4 pA at the hot end, as much as the light. Hot S measured it at tt: over 60 samples at 85 C the rate at 4 pA spread from 0 to 56.7 Hz, a sigma of 17 Hz and a sigma/mean of 72.6 %, where the pixel without the mirror read 0.67 % around 97 Hz (Hot P). No row holds the spread at 85 C, since fpn_4pa is specified at 27 C, but the mirror meets the hot-end rows only on average. Larger mirror transistors are the remedy, and the 625 um2 bounding box leaves no room for them.
+
 The hot end
 -----------
 
-The photodiode's reverse current grows about 350 times from 27 C to 85 C, the hot end of the pixel's range. At 85 C it discharges VM with about 14.2 pA (Hot C), more than the 4 pA of the nominal light, so every cell fires too fast at every corner (Hot A). VM stays inside the rails (Hot B). The rows rate_hot, rate_hot_b and rate_hot_c stand open until the dark-current remedy is built.
+The photodiode's reverse current grows about 350 times from 27 C to 85 C, the hot end of the pixel's range. At 85 C it discharges VM with about 14.2 pA (Hot C), more than the 4 pA of the nominal light. Without the dark-current mirror every cell fired too fast at every corner (Hot A), while VM stayed inside the rails (Hot B). With the mirror, every cell holds rate_hot and its VM rows at tt, ss and ff (Hot M, Hot N), and the planted fault no_compensation, which draws the pixel without the mirror, fails rate_hot.
 
 The dark bench holds VM at 1.0 V with a voltage source, leaves the acknowledges idle, runs an operating point and prints ivm_fa, the net current in fA that the cell's junctions and devices drive into VM. A negative figure discharges VM, as light does. The rows junction_vm, junction_vm_b and junction_vm_c print it at 27 and 85 C and gate nothing.
 
@@ -470,6 +606,84 @@ Runs named here, all on the extracted cells of commit c26e9bf, before the remedy
      - Hot C
 
 The three cells draw the same current from VM, because D1, MLR and the gates of MN1 and MP1 are the same in every sizing. The process corner moves ivm_fa by 0.12 % at most. Hot A's rate_ratio and rate_dev compare each rate with the prediction at 27 C, so they mean nothing at 85 C. Handshake, Monte Carlo, the sf and fs corners and the readout were not run at 85 C.
+
+With the dark-current mirror, on the extracted cells of commit 07fe8ce:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cell
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Run
+   * - rate at 4 pA, 85 C (Hz)
+     - pixel
+     - 20.73
+     - 20.62
+     - 25.84
+     - 10 to 60
+     - Hot M
+   * - 
+     - pixel_b
+     - 20.17
+     - 20.01
+     - 24.79
+     - 10 to 60
+     - Hot M
+   * - 
+     - pixel_c
+     - 20.90
+     - 20.81
+     - 25.77
+     - 10 to 60
+     - Hot M
+   * - rate at 1 pA, 85 C (Hz)
+     - pixel / b / c
+     - 3.86 / 4.17 / 4.24
+     - 6.16 / 6.21 / 6.44
+     - 7.19 / 7.12 / 7.31
+     - -
+     - Hot M
+   * - rate with no light, 85 C (Hz)
+     - all three
+     - 0
+     - 0
+     - 0
+     - -
+     - Hot M
+   * - VM highest, 85 C (V)
+     - pixel / b / c
+     - 1.180 / 1.235 / 1.212
+     - 1.214 / 1.267 / 1.250
+     - 1.144 / 1.203 / 1.173
+     - at most 3.3
+     - Hot N
+   * - VM lowest, 85 C (V)
+     - pixel / b / c
+     - 0.215 / 0.245 / 0.243
+     - 0.225 / 0.254 / 0.260
+     - 0.203 / 0.234 / 0.227
+     - at least 0
+     - Hot N
+   * - ivm_fa, 27 C (fA)
+     - all three
+     - +6.30
+     - +4.75
+     - +5.73
+     - stretch
+     - Hot O
+   * - ivm_fa, 85 C (fA)
+     - all three
+     - -88.0
+     - -498.4
+     - -359.7
+     - stretch
+     - Hot O
+
+The net current into VM at 85 C fell from -14.17 pA to -0.09 to -0.50 pA, 2 to 12 % of the 4 pA, and it still discharges VM as light does, so no dark event arrives in the rate bench's 220 ms window and the 1 pA point still fires. At 27 C the mirror turns -40.3 fA into +4.7 to +6.3 fA, of which about 3 fA is gmin across the drain junctions of MLR and MK2. The rate at 4 pA and 85 C is 7 % under the rate at 27 C at tt, mostly because the reset overshoots further: Vdelay is 0.147 V at 85 C (Hot N) against 0.125 V at 27 C before the mirror (Figures). At ff, -40 C the dark bench's operating point finds no solution, before the mirror as after it, and its post script now fails the run instead of printing the solver's last guess (about 8e7 fA). The rows print 27 C and 85 C only.
 
 The two rates of Hot A agree with Hot C. At tt the 4 pA adds 21.09 Hz to the pixel's rate, so each event takes 4 pA / 21.09 Hz = 189.7 fC at 85 C. The dark rate of 75.70 Hz then needs 14.4 pA of leakage, against the 14.17 pA that Hot C reads with VM at 1.0 V.
 

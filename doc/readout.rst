@@ -123,7 +123,7 @@ Each bench deck is netlisted from its schematic in ``benches/`` and instantiates
 
 The ramp of the follow bench runs downwards. A sample whose offset is negative clips PAD at VSS near 0 V, and an upward ramp timed the follower's recovery from that clip as error: Follow U read 22.9 mV at 0.03 V for a sample whose steady error was 9.3 mV, where the downward ramp reads 16.2 mV at worst over all samples.
 
-These figures are from ``signoff sim`` on the extracted readout and pixel (Layout F and Layout S below), as ``signoff run`` simulates them. The spec items of ``signoff run`` in CI-6564ed4 read the same figures to all printed digits.
+These figures are from ``signoff sim`` on the extracted readout and pixel (Layout F and Layout S below), as ``signoff run`` simulates them. The spec items of ``signoff run`` in CI-6564ed4 read the same figures to all printed digits. The pixel has since gained its dark-current mirror (``doc/pixel.rst``), and CI-07fe8ce, on that pixel, read rate_shift at 1.07 / 0.90 / 1.30 % and every other readout row as below.
 
 .. list-table::
    :header-rows: 1

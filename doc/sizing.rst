@@ -3,6 +3,45 @@ Sizing to a target
 
 ``python -m arkmatch size --cell CELL --target X`` sizes the pixel's matched devices so that arkmatch's predicted sigma/mean of the rate, at the worst corner, is at most X percent with the least gate area. The three pixel cells are its output: ``sizings/pixel.toml``, ``sizings/pixel_b.toml`` and ``sizings/pixel_c.toml`` each say in their first lines which command wrote them. ``make`` and ``make test`` run it into ``build/sizings/``, never over the committed files, and sign-off's ``[[rebuilt]]`` compares the two in every run. ``make views`` does not run it, so a planted fault in a sizing file stays in place.
 
+With the dark-current mirror
+----------------------------
+
+The dark-current mirror (``doc/pixel.rst``, Dark-current mirror) added MK1 and MK2, whose threshold mismatch the sizer can't reduce. Over tt, ss and ff they carry 10.1 to 13.6 % of the pixel's variance, 27.3 to 34.0 % of pixel_b's and 2.2 to 3.5 % of pixel_c's, and ML with MRB carry the rest but a few percent (CI-07fe8ce). ``make sizings`` on commit 07fe8ce chose these sizes, each checked for the rate and VM at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Target (%)
+     - Rounds
+     - ML (um)
+     - MRB (um)
+     - Sized gate area (um2)
+     - Budget at ff (%)
+   * - pixel
+     - 0.75
+     - 2
+     - 0.82 / 16
+     - 1.62 / 8
+     - 26.08
+     - 0.7470
+   * - pixel_b
+     - 0.46
+     - 3
+     - 3.57 / 16
+     - 7.04 / 8
+     - 113.44
+     - 0.4590
+   * - pixel_c
+     - 1.6
+     - 3
+     - 0.42 / 8.86
+     - 0.42 / 4.43
+     - 5.58
+     - 1.5838
+
+pixel_b's target was 0.38 %. With the mirror the sizer stops on it at once: with ML and MRB at their largest widths, 4 and 8.5 um, the budget gives 0.392 % at tt, and the devices it does not size give 0.285 % alone. A target of 0.45 % ended its four rounds at 0.4518 %, so pixel_b is sized for 0.46 %, and the targets now span 0.46 to 1.6 %, a factor of 3.5. The sections below describe the method and the cells before the mirror, whose figures (Predict V, Sign-off S, MC-300 S, Brute B) were not run again on the new sizes.
+
 How it sizes
 ------------
 

@@ -11,6 +11,7 @@ The first stage is current-limited, so that the pixel draws 1.34 to 1.69 nA at t
 - The limiter ML, in series with MP1, carries about 1 nA from the bias VB, so Vsw sits where the long MN1 carries that current, 0.68 to 0.74 V (Sign-off S).
 - MRB, from the same VB, sets the reset current to a few nA, slow enough for the limited stage to follow, so Vdelay stays at 0.12 to 0.13 V (Sign-off S). MLR only cuts the reset off.
 - MFB1 and MFB2 pull the first stage's output to VDD once VAP starts to fall, and let go while ACK_X resets the pixel. MP2 is long, which caps the second inverter's crossover current while its input rises slowly.
+- The photodiode's dark current grows about 350 times from 27 C to 85 C, where it reaches 14 pA. A dark-current mirror cancels it: D2, a 3.6 x 3.6 um copy of the photodiode's junction under a metal1 plate, sinks its own leakage from MK1, and MK2 copies that current into VM from VDD. The junctions share one law over temperature and process, so the net current into VM is -0.09 to -0.50 pA at 85 C and +4.7 to +6.3 fA at 27 C (CI-07fe8ce, doc/pixel.rst).
 
 [doc/pixel.rst](doc/pixel.rst) gives the sizing, the measured figures and the hand checks.
 
@@ -86,10 +87,12 @@ The benches are `benches/rate`, `benches/reset`, `benches/handshake`, `benches/d
 | rate | `rate_hz` (period between the first two falls of VAP after the first reset; 0 when fewer than two arrive in the window), `idd_na`, `first_reset_us`, and at the predicted photocurrent `rate_ratio`, `rate_dev` and `fpn_pred` |
 | reset | `vm_max_v`, `vm_min_v` from the end of the first reset to the second event after it; `vsw_v`, `swing_v` (peak less Vsw), `kick_v` (dVm) and `vdelay_v` (swing less dVm) |
 | handshake | `cycles_ok` (cycles whose edges came in four-phase order), `cycles` |
-| dark | `ivm_fa`, the net current in fA that the cell drives into VM held at 1.0 V by a source, with the acknowledges idle (negative when it discharges VM, as light does) |
+| dark | `ivm_fa`, the net current in fA that the cell drives into VM held at 1.0 V by a source, with the acknowledges idle (negative when it discharges VM, as light does); its post script `python3 -m arkmatch.kit` fails a run whose operating point found no solution |
 | linearity | `prop_err_pct` (largest deviation of rate / Iph from the least-squares slope through the origin over 1, 2, 4, 10, 20, 40 and 100 pA, in percent) and the rate at each current, `rate_1p_hz` to `rate_100p_hz` |
 
 The rate bench ends its run at the third rise of VAP, once two whole periods are in, and otherwise at the end of its window. The window is 220 ms at 4 pA and above and with no photocurrent, and 220 ms x 4 pA / Iph below 4 pA, so that a run at 1 pA still holds two periods of about 180 ms. The stop chain is written once, in `benches/rate_stop.spice`, and every bench that times periods includes it inside its control block after setting `periods` and `tstop`, as do the budget's one-period runs. The rate bench's parameter `cvm` (0 by default) puts a capacitor on VM, so `signoff sim signoff/pixel.toml rate --at cvm=10f` gives the rate's sensitivity to a load. The reset bench ends its run with an ngspice `stop when` breakpoint once VM passes 50 mV outside either rail, because the kit's photodiode model stops ngspice ('Timestep too small') near -0.1 V. A pixel that leaves the rails then reads past them and fails vm_high or vm_low with a figure instead of a crash.
+
+At 85 C the rate rows leave out the comparison with the prediction, which is made at the corner's 27 C, so a run there needs no prediction. The planted fault no_compensation draws the pixel without its dark-current mirror, which rate_hot must catch.
 
 The benches run ngspice's gear integration at reltol = 1e-5, abstol = 1e-15 and trtol = 1. The default abstol of 1 pA is a quarter of the photocurrent, and with it the limited first stage's period wanders from run to run. The numerical floor is the spread of the rate over 16 null runs of the extracted pixel at tt, whose netlists differ only by a 1 nV source in series with one gate, a different gate in each. `make test` holds it below a tenth of the smallest sigma/mean that sign-off measured, and [doc/pixel.rst](doc/pixel.rst) gives the figures.
 
@@ -107,7 +110,7 @@ The coefficients are written to `mismatch/pelgrom.toml`, which is generated and 
 
 `python -m arkmatch predict --cell pixel`, which `make views` runs, predicts the rate at zero mismatch (f_pred) and its sigma/mean (fpn_pred) at every corner and writes them to `build/predict/pixel/`. Each device's share is its sensitivity, d ln f / dVth for a transistor or d ln f / d ln C for a MiM capacitor, times its Pelgrom sigma from `mismatch/pelgrom.toml`. The sensitivities come from one-period transients of the extracted cell with each device moved two sigmas either way, and the shares add in quadrature. `python -m arkmatch budget --cell pixel --corner tt` prints every share, the slope and event-threshold terms, their quadrature sum and the linear sum of the second-generation address-event imager paper (section 3).
 
-The rate bench's post script is told its cell and prints `rate_ratio` (rate over f_pred), `rate_dev` ((rate - f_pred) / (f_pred * fpn_pred)) and `fpn_pred` for each run, and it fails when the prediction is missing, or stale against the sizing file or the netlist that sign-off simulated. The rows fpn_predicted, fpn_prediction and rate_prediction judge these figures. For the pixel, fpn_pred is 0.68 to 0.75 % over tt, ss and ff (Predict V), ML and MRB carry 98.5 to 98.8 % of its variance, and 300 Monte Carlo samples measured 1.013 to 1.014 times the prediction (MC-300); both runs are described in doc/budget.rst. [doc/budget.rst](doc/budget.rst) gives the method, the shares, the bias, the hand check and the cost.
+The rate bench's post script is told its cell and prints `rate_ratio` (rate over f_pred), `rate_dev` ((rate - f_pred) / (f_pred * fpn_pred)) and `fpn_pred` for each run, and it fails when the prediction is missing, or stale against the sizing file or the netlist that sign-off simulated. The rows fpn_predicted, fpn_prediction and rate_prediction judge these figures. For the pixel, fpn_pred is 0.700 to 0.747 % over tt, ss and ff (CI-07fe8ce). ML and MRB carry 84.9 to 88.6 % of its variance, and MK1 and MK2 of the dark-current mirror 10.1 to 13.6 %. On the pixel before the mirror, 300 Monte Carlo samples measured 1.013 to 1.014 times the prediction (MC-300), and that run was not repeated. Both runs are described in doc/budget.rst. [doc/budget.rst](doc/budget.rst) gives the method, the shares, the bias, the hand check and the cost.
 
 ## Sizing to a target
 
@@ -115,22 +118,27 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 
 | Cell | Target | ML | MRB | Predicted at ff (Predict V) | Cell (GDS bounding box) |
 |---|---|---|---|---|---|
-| pixel | 0.75 % | 0.74 / 16 um | 1.47 / 8 um | 0.746 % | 479.6 um2 |
-| pixel_b | 0.38 % | 3.93 / 16 um | 7.77 / 8 um | 0.378 % | 593.2 um2 |
-| pixel_c | 1.6 % | 0.42 / 8.65 um | 0.42 / 4.33 um | 1.584 % | 455.9 um2 |
+| pixel | 0.75 % | 0.82 / 16 um | 1.62 / 8 um | 0.747 % | 616.0 um2 |
+| pixel_b | 0.46 % | 3.57 / 16 um | 7.04 / 8 um | 0.459 % | 682.7 um2 |
+| pixel_c | 1.6 % | 0.42 / 8.86 um | 0.42 / 4.43 um | 1.584 % | 585.8 um2 |
+
+The predictions are those of CI-07fe8ce. The dark-current mirror's own threshold mismatch gives about 0.25 % that the sizer can't reduce, so pixel_b is sized for 0.46 %, and its earlier target of 0.38 % is out of reach (the largest ML and MRB give 0.392 %).
 
 [doc/sizing.rst](doc/sizing.rst) gives the method, each sizing's predicted and measured sigma/mean at every corner, and the comparison with a grid search.
 
 ## Layout
 
-`layout/pixel.tcl` draws each pixel cell in Magic with the kit's transistor and MiM generators, from the same sizes as the netlist, and writes `build/gds/CELL.gds` (the environment variable CELL names the cell, `pixel` by default). No GDS is committed. The photodiode is drawn by the generator itself, with one contact row along the edge that faces MLR and no local interconnect, contact or metal over the rest of the junction, and a closed ring of substrate tap tied to VSS surrounds it and MLR, the two diffusions of VM. The capacitors sit over the transistors and clear of the photodiode.
+`layout/pixel.tcl` draws each pixel cell in Magic with the kit's transistor and MiM generators, from the same sizes as the netlist, and writes `build/gds/CELL.gds` (the environment variable CELL names the cell, `pixel` by default). No GDS is committed. The photodiode is drawn by the generator itself, with one contact row along the edge that faces MLR and no local interconnect, contact or metal over the rest of the junction, and a closed ring of substrate tap tied to VSS surrounds it, MLR and MK2, the three diffusions of VM. The capacitors sit over the transistors and clear of the photodiode.
 
 | Figure of the pixel, from its GDS of `make views` | Value |
 |---|---|
-| bounding box | 24.26 x 19.77 um, 479.6 um2 |
+| bounding box | 24.26 x 25.39 um, 616.0 um2 |
 | photodiode junction | 4.2 x 4.2 um, 17.64 um2, extracted as `diode_pw2nd_05v5` with its area and perimeter |
 | open junction area | 16.92 um2 (0.72 um2 lies under the contact row) |
-| fill factor | 3.53 % (open junction area over the bounding box) |
+| fill factor | 2.75 % (open junction area over the bounding box) |
+| mirror's junction D2 | 3.6 x 3.6 um above the photodiode, covered by a metal1 plate tied to the VSS ring |
+
+The mirror stands in the photodiode's island. MK2 and MK1 are stacked over MLR in its column, with their wells joined to MLR's, and D2 sits over the photodiode. MK2's drain is the third diffusion of VM inside the ring.
 
 `layout/readout.tcl` draws the readout from its flat schematic, which `python -m arkmatch flatten` writes, because Netgen gives a flattened subcircuit's devices their default parameters. Its devices stand in rows, each column a follower over its own select logic, and its nets run on metal2 tracks between the rows and metal3 trunks across them. Both generators share the drawing procedures of `layout/draw.tcl`.
 
