@@ -886,16 +886,19 @@ proc vm_guard_ring {left low right high} {
 puts "pixel.tcl: drawing the photodiode island"
 vm_guard_ring $island_left $island_low $island_right $island_high
 
-# Draw the photodiode with one contact row on the edge facing MLR
+# Draw a junction with one contact row on its left edge, brought out at a point
+proc junction {left right low high contact_x contact_y} {
+    rect ndiode $left $low $right $high
+    rect ndic [expr {$left + 0.06}] [expr {$low + 0.1}] [expr {$left + 0.23}] [expr {$high - 0.1}]
+    rect locali [expr {$left + 0.06}] [expr {$low + 0.02}] [expr {$left + 0.23}] [expr {$high - 0.02}]
+    hwire locali [expr {$contact_x - 0.085}] [expr {$left + 0.1}] $contact_y 0.17
+    mcon $contact_x $contact_y h
+}
+
+# Draw the photodiode with its contact row on the edge facing MLR
 # The rest of the junction stays open: no local interconnect, metal or contact
 # covers it.
-rect ndiode $diode_left $diode_low $diode_right $diode_high
-rect ndic [expr {$diode_left + 0.06}] [expr {$diode_low + 0.1}] \
-    [expr {$diode_left + 0.23}] [expr {$diode_high - 0.1}]
-rect locali [expr {$diode_left + 0.06}] [expr {$diode_low + 0.02}] \
-    [expr {$diode_left + 0.23}] [expr {$diode_high - 0.02}]
-hwire locali [expr {$contact_x - 0.085}] [expr {$diode_left + 0.1}] $contact_y 0.17
-mcon $contact_x $contact_y h
+junction $diode_left $diode_right $diode_low $diode_high $contact_x $contact_y
 
 # Join MLR's drain to the diode and take VM down to the jog
 set mlr_y [fet mlr y]
@@ -913,13 +916,7 @@ riser $trunk_x $trunk_low $jog_y
 # light off the rest of it.
 set rk_y [fet mk1 y]
 set rk_contact_y [expr {min(max($rk_y, $d2_low + 0.3), $d2_high - 0.3)}]
-rect ndiode $diode_left $d2_low $d2_right $d2_high
-rect ndic [expr {$diode_left + 0.06}] [expr {$d2_low + 0.1}] \
-    [expr {$diode_left + 0.23}] [expr {$d2_high - 0.1}]
-rect locali [expr {$diode_left + 0.06}] [expr {$d2_low + 0.02}] \
-    [expr {$diode_left + 0.23}] [expr {$d2_high - 0.02}]
-hwire locali [expr {$contact_x - 0.085}] [expr {$diode_left + 0.1}] $rk_contact_y 0.17
-mcon $contact_x $rk_contact_y h
+junction $diode_left $d2_right $d2_low $d2_high $contact_x $rk_contact_y
 rect metal1 [expr {$diode_left - 0.02}] [expr {$d2_low - 0.1}] $island_right $island_high
 
 # Tie the mirror's sources to their rings

@@ -224,6 +224,20 @@ def corner_table(folder):
     (folder / "signoff" / "pixel.limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n')
 
 
+def rate_run_at(tmp_path, monkeypatch, temp):
+    """A rate run's waveforms and sign-off's environment at tt and 4 pA, at temp (unset when None)."""
+    path = rate_file(tmp_path, [0.04, 0.09, 0.14])
+    corner_table(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_IPH", "4p")
+    if temp is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    return path
+
+
 def test_command_with_a_cell_fails_without_its_prediction(tmp_path, capsys, monkeypatch):
     print("the rate post script, told its cell, fails when build/predict holds nothing for it")
     path = rate_file(tmp_path, [0.04, 0.09, 0.14])
@@ -249,12 +263,7 @@ def test_command_refuses_a_cell_for_another_measure(tmp_path, capsys):
 @pytest.mark.parametrize("temp", ["85", "26.9"])
 def test_command_with_a_cell_leaves_out_another_temperature(tmp_path, capsys, monkeypatch, temp):
     print(f"a rate run at {temp} C is not compared with the 27 C prediction, which need not exist")
-    path = rate_file(tmp_path, [0.04, 0.09, 0.14])
-    corner_table(tmp_path)
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_IPH", "4p")
-    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    path = rate_run_at(tmp_path, monkeypatch, temp)
     assert waves.main(["rate", str(path), "--cell", "pixel"]) == 0
     captured = capsys.readouterr()
     assert "rate_hz = 20" in captured.out and "rate_ratio" not in captured.out
@@ -264,14 +273,6 @@ def test_command_with_a_cell_leaves_out_another_temperature(tmp_path, capsys, mo
 @pytest.mark.parametrize("temp, message", [(None, "SIGNOFF_TEMP is not set"), ("hot", "not a temperature")])
 def test_command_with_a_cell_fails_without_a_temperature(tmp_path, capsys, monkeypatch, temp, message):
     print(f"a rate run whose temperature is {temp!r} can't be matched to a prediction")
-    path = rate_file(tmp_path, [0.04, 0.09, 0.14])
-    corner_table(tmp_path)
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_IPH", "4p")
-    if temp is None:
-        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    path = rate_run_at(tmp_path, monkeypatch, temp)
     assert waves.main(["rate", str(path), "--cell", "pixel"]) == 1
     assert message in capsys.readouterr().out
