@@ -17,7 +17,8 @@ XSCHEM := HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR) xschem -n -s -q
 NOT_CELLS := --tcl 'set xschem_libs {{/xschem/pixel\.sym$$} {/xschem/readout\.sym$$}}'
 
 # The pixel cells, one for each sizing, and the sigma/mean at the worst corner that arkmatch sizes each one for (%)
-# The dark-current mirror alone gives about 0.27 %, which puts 0.38 % for pixel_b out of reach.
+# pixel_b reads 0.443 % with ML and MRB at their largest widths, mostly from the dark-current mirror, so it can't
+# reach its earlier 0.38 %.
 CELLS := pixel pixel_b pixel_c
 TARGET_pixel := 0.75
 TARGET_pixel_b := 0.46

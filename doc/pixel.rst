@@ -426,7 +426,7 @@ The sigma/mean of 60 samples rose from 0.66 to 0.72 % to 0.80 to 0.85 %, of whic
 
 A pfet's drain junction has no inner node, but the thick-oxide pfet's model gives it about 200 times less sidewall current than ``diode_pd2nw_05v5``: a 10 um wide drain and source carried 0.13 pA at 85 C (Probe K0), so 14 pA would need several hundred um2. The mirror keeps every kit junction with its anode on VSS, the safe case, and MK2's drain, which the MOS model computes without an inner node, is the only new device on VM.
 
-**Cost in mismatch.** MK1 and MK2 work in deep subthreshold, so a threshold difference between them moves the copied current by exp(dVth / (n UT)). At 27 C the copied current is about 1 % of the 4 pA, and arkmatch's budget gives each of MK1 and MK2 a share of 0.17 to 0.18 % at tt, ss and ff, with d ln f / dVth of +0.174 /V for MK2 and -0.172 /V for MK1 at tt. The two together carry 10.1 to 13.6 % of the pixel's variance, 27.3 to 34.0 % of pixel_b's and 2.2 to 3.5 % of pixel_c's (CI-07fe8ce). ``arkmatch size`` widened ML and MRB to make up for it in the pixel (0.82/16 and 1.62/8 um against 0.74/16 and 1.47/8 um), but the devices it does not size now give 0.285 % alone, so pixel_b's earlier target of 0.38 % is out of reach and pixel_b is sized for 0.46 %.
+**Cost in mismatch.** MK1 and MK2 work in deep subthreshold, so a threshold difference between them moves the copied current by exp(dVth / (n UT)). At 27 C the copied current is about 1 % of the 4 pA, and arkmatch's budget gives each of MK1 and MK2 a share of 0.17 to 0.18 % at tt, ss and ff, with d ln f / dVth of +0.174 /V for MK2 and -0.172 /V for MK1 at tt. The two together carry 10.1 to 13.6 % of the pixel's variance, 27.3 to 34.0 % of pixel_b's and 2.2 to 3.5 % of pixel_c's (CI-07fe8ce). ``arkmatch size`` widened ML and MRB to make up for it in the pixel (0.82/16 and 1.62/8 um against 0.74/16 and 1.47/8 um), but the devices it does not size now give 0.253 % alone, so pixel_b's earlier target of 0.38 % is out of reach and pixel_b is sized for 0.46 % (``doc/sizing.rst``).
 
 By hand, MK2's sensitivity is the copied current over n UT and the photocurrent. At the dark bench's operating point at tt and 27 C, MK2 carries 42.4 fA and MK1 34.1 fA, the mirror's gain being 1.24 (Hot O), and MK1's gate sweep gives n = 1.80 (Probe K5). That makes d ln f / dVth = 42.4 fA / (1.80 * 25.9 mV * 4 pA) = 0.228 /V for MK2, 31 % more than the budget's 0.174 /V. A Monte Carlo with MK2 alone varying measured 0.231 % against the budget's share of 0.182 %, 1.27 times (95 % interval 1.11 to 1.47, Alone MK2), which agrees with the hand figure and not with the budget. The budget's sensitivity for the mirror is therefore low by about a quarter, and the cause was not found. It is why the Monte Carlo over the prediction rose from 0.966 to 1.14 to 1.15 for the pixel and to 1.16 to 1.18 for pixel_b, whose mirror carries the largest part of the variance, still inside the 0.8 to 1.3333 of fpn_prediction (CI-07fe8ce).
 

@@ -40,7 +40,9 @@ The dark-current mirror (``doc/pixel.rst``, Dark-current mirror) added MK1 and M
      - 5.58
      - 1.5838
 
-pixel_b's target was 0.38 %. With the mirror the sizer stops on it at once: with ML and MRB at their largest widths, 4 and 8.5 um, the budget gives 0.392 % at tt, and the devices it does not size give 0.285 % alone. A target of 0.45 % ended its four rounds at 0.4518 %, so pixel_b is sized for 0.46 %, and the targets now span 0.46 to 1.6 %, a factor of 3.5. The sections below describe the method and the cells before the mirror, whose figures (Predict V, Sign-off S, MC-300 S, Brute B) were not run again on the new sizes.
+pixel_b's target was 0.38 %. With the mirror the sizer stops on it at once: with ML and MRB at their largest widths, 4 and 8.5 um, the base budget gives 0.382 % at ff, and the devices it does not size give 0.253 % alone. Drawn at those widths, pixel_b reads 0.443 %, where a target of 0.40 % stopped after two rounds. The 0.46 % target was chosen while D2 was 3.7 um, when a target of 0.45 % ended its four rounds at 0.4518 % (``make sizings`` on that working tree, before commit 07fe8ce). With the final 3.6 um D2 a target of 0.45 % is met in three rounds at 0.4497 %, and 0.46 % was kept. The targets now span 0.46 to 1.6 %, a factor of 3.5.
+
+Size Q is ``python -m arkmatch size --cell pixel_b --out build/size_check`` at targets of 0.38, 0.40 and 0.45 % on commit f6f050d, which gave the figures for 0.38, 0.40 and 0.45 % above. The sections below describe the method and the cells before the mirror, whose figures (Predict V, Sign-off S, MC-300 S, Brute B) were not run again on the new sizes.
 
 How it sizes
 ------------

@@ -122,7 +122,7 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 | pixel_b | 0.46 % | 3.57 / 16 um | 7.04 / 8 um | 0.459 % | 682.7 um2 |
 | pixel_c | 1.6 % | 0.42 / 8.86 um | 0.42 / 4.43 um | 1.584 % | 585.8 um2 |
 
-The predictions are those of CI-07fe8ce. The dark-current mirror's own threshold mismatch gives about 0.25 % that the sizer can't reduce, so pixel_b is sized for 0.46 %, and its earlier target of 0.38 % is out of reach (the largest ML and MRB give 0.392 %).
+The predictions are those of CI-07fe8ce. The dark-current mirror's own threshold mismatch gives about 0.25 % that the sizer can't reduce, so pixel_b is sized for 0.46 %, and its earlier target of 0.38 % is out of reach (with ML and MRB at their largest widths pixel_b reads 0.443 %, Size Q in doc/sizing.rst).
 
 [doc/sizing.rst](doc/sizing.rst) gives the method, each sizing's predicted and measured sigma/mean at every corner, and the comparison with a grid search.
 
