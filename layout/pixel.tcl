@@ -901,10 +901,12 @@ proc junction {left right low high contact_x contact_y} {
 junction $diode_left $diode_right $diode_low $diode_high $contact_x $contact_y
 
 # Join MLR's drain to the diode and take VM down to the jog
+# A step down to the contact is as wide as the contact's metal1, so that no notch is left
+# between them.
 set mlr_y [fet mlr y]
 hwire metal1 [expr {[fet mlr right] - 0.115}] [expr {$contact_x + 0.145}] $mlr_y
 if {abs($contact_y - $mlr_y) > 0.001} {
-    vwire metal1 $contact_x $mlr_y $contact_y
+    vwire metal1 $contact_x $mlr_y $contact_y 0.29
 }
 via1 $island_vm_x $mlr_y h v
 riser $island_vm_x $mlr_y $jog_y
