@@ -198,6 +198,12 @@ Findings of the project's own runs
      - At ff and -40 C ngspice's gmin and source stepping fail, before the mirror as after it, and the bench printed the solver's last guess, about 8e7 fA.
      - The bench's post script, ``python3 -m arkmatch.kit``, fails a run whose log says that source stepping failed. The rows print 27 C and 85 C only.
      - Hot O in ``doc/pixel.rst``, ``tests/test_kit.py``
+   * - P6
+     - No document bounded the route from VM to the readout
+     - medium
+     - A route over 37 fF takes rate_shift past 3 % at ff.
+     - Keep it under 35 fF (``doc/readout.rst``).
+     - Load M in ``doc/pixel.rst``
 
 Third review of the plan
 ------------------------
