@@ -435,7 +435,7 @@ Note that the same mismatch sets the pixel-to-pixel spread of the dark current a
 The hot end
 -----------
 
-The photodiode's reverse current grows about 350 times from 27 C to 85 C, the hot end of the pixel's range. At 85 C it discharges VM with about 14.2 pA (Hot C), more than the 4 pA of the nominal light. Without the dark-current mirror every cell fired too fast at every corner (Hot A), while VM stayed inside the rails (Hot B). With the mirror and no mismatch, every cell holds rate_hot and its VM rows at tt, ss and ff (Hot M, Hot N). Over mismatch some pixels give no events at 4 pA and 85 C: Hot S read rates from 0 to 56.7 Hz at tt (see the note under Cost in mismatch). The planted fault no_compensation, which draws the pixel without the mirror, fails rate_hot.
+The photodiode's reverse current grows about 350 times from 27 C to 85 C, the hot end of the pixel's range. At 85 C it discharges VM with about 14.2 pA (Hot C), more than the 4 pA of the nominal light. Without the dark-current mirror every cell fired too fast at every corner (Hot A), while VM stayed inside the rails (Hot B). With the mirror and no mismatch, every cell holds rate_hot and its VM rows at tt, ss and ff (Hot M, Hot N). Over mismatch some pixels give no events at 4 pA and 85 C (Hot S, in the note under Cost in mismatch). The planted fault no_compensation, which draws the pixel without the mirror, fails rate_hot.
 
 The dark bench holds VM at 1.0 V with a voltage source, leaves the acknowledges idle, runs an operating point and prints ivm_fa, the net current in fA that the cell's junctions and devices drive into VM. A negative figure discharges VM, as light does. The rows junction_vm, junction_vm_b and junction_vm_c print it at 27 and 85 C and gate nothing.
 

@@ -11,7 +11,7 @@ The first stage is current-limited, so that the pixel draws 1.34 to 1.69 nA at t
 - The limiter ML, in series with MP1, carries about 1 nA from the bias VB, so Vsw sits where the long MN1 carries that current, 0.68 to 0.74 V (Sign-off S).
 - MRB, from the same VB, sets the reset current to a few nA, slow enough for the limited stage to follow, so Vdelay stays at 0.12 to 0.13 V (Sign-off S). MLR only cuts the reset off.
 - MFB1 and MFB2 pull the first stage's output to VDD once VAP starts to fall, and let go while ACK_X resets the pixel. MP2 is long, which caps the second inverter's crossover current while its input rises slowly.
-- The photodiode's dark current grows about 350 times from 27 C to 85 C, where it reaches 14 pA. A dark-current mirror cancels it: D2, a 3.6 x 3.6 um copy of the photodiode's junction under a metal1 plate, sinks its own leakage from MK1, and MK2 copies that current into VM from VDD. The junctions share one law over temperature and process, so with no mismatch the net current into VM is -0.09 to -0.50 pA at 85 C and +4.7 to +6.3 fA at 27 C (CI-07fe8ce, doc/pixel.rst). The threshold mismatch of MK1 and MK2 spreads it between pixels by about 4 pA by hand, so at 85 C some pixels give no events at 4 pA: over 60 mismatch samples at tt the rate read 0 to 56.7 Hz (Hot S in doc/pixel.rst, P4 in doc/design_review.rst).
+- The photodiode's dark current grows about 350 times from 27 C to 85 C, where it reaches 14 pA. A dark-current mirror cancels it: D2, a 3.6 x 3.6 um copy of the photodiode's junction under a metal1 plate, sinks its own leakage from MK1, and MK2 copies that current into VM from VDD. The junctions share one law over temperature and process, so with no mismatch the net current into VM is -0.09 to -0.50 pA at 85 C and +4.7 to +6.3 fA at 27 C (CI-07fe8ce, doc/pixel.rst). The threshold mismatch of MK1 and MK2 spreads it between pixels by about 4 pA by hand, so at 85 C some pixels give no events at 4 pA (Hot S in doc/pixel.rst, P4 in doc/design_review.rst).
 
 [doc/pixel.rst](doc/pixel.rst) gives the sizing, the measured figures and the hand checks.
 
