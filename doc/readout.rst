@@ -165,7 +165,7 @@ Hand checks
 
 Rate shift. An AC analysis of the readout's VM0 at 100 Hz and tt (Input C) read an input capacitance of 23.7 to 27.5 fF with EN low and 22.5 to 26.2 fF with EN high, for VM from 0.3 to 1.3 V. That is about 17 % of the input gate's 143 fF of oxide (48 um2 at 2.97 fF/um2 for 11.6 nm). The pixel's rate moves by -0.38 % for 10 fF on VM at tt (Load M in ``doc/pixel.rst``), so 25 fF gives about -0.95 %. At ss and ff the sensitivity is -0.31 and -0.46 % for 10 fF, which gives -0.78 and -1.15 %. The rate-shift bench read 0.94, 0.78 and 1.14 % at tt, ss and ff, all in state 1 or 2, with EN low (Shift B). With EN high the shift was 0.90, 0.75 and 1.09 %, the same in states 3 to 7 to five digits, so switching SEL every 10 ms moved the rate by nothing that the bench resolves. The pixel alone ran at 22.41, 19.72 and 25.62 Hz, as in Sign-off S.
 
-Route to the readout. The rate-shift bench joins the extracted readout straight to the extracted pixel, with no route between them. On a chip a route joins VM to the readout input, and its capacitance adds to VM and slows the pixel further, by about 0.038, 0.031 and 0.046 % per fF at tt, ss and ff (Load M, on the pixel before the dark-current mirror). With the readout's own 1.07 / 0.90 / 1.30 % (CI-07fe8ce in ``doc/pixel.rst``), 3 % leaves room for about 51, 68 and 37 fF, so keep the route under 35 fF, or rate_shift exceeds 3 % at ff. No bench of the project runs the pixel with a route.
+Route to the readout. The rate-shift bench joins the extracted readout straight to the extracted pixel, with no route between them. On a chip a route joins VM to the readout input, and its capacitance adds to VM and slows the pixel further, by Load M's sensitivity above (measured on the pixel before the dark-current mirror). With the readout's own 1.07 / 0.90 / 1.30 % (CI-07fe8ce in ``doc/pixel.rst``), 3 % leaves room for about 51, 68 and 37 fF, so keep the route under 35 fF, or rate_shift exceeds 3 % at ff. No bench of the project runs the pixel with a route.
 
 Settling. The pad buffer's X node slews at its tail current over CC, 0.5 uA / 1.0 pF = 0.5 V/us, and PAD can rise at M7's 8 uA over 10.2 pF = 0.78 V/us, so a 1 V step slews for about 2 us. The closed loop then settles with a time constant of CC / gm1, 1.0 pF over 6.9 uS (0.25 uA per side in weak inversion at n = 1.4) or 0.15 us, and 4.6 of those take the last 1 V to 10 mV in 0.67 us. The sum is 2.7 us, against 2.8 to 3.0 us in Settle A and 2.9 to 3.4 us on the extracted readout (Layout S).
 
