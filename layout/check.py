@@ -1,4 +1,4 @@
-"""Guard ring and pad clamp check."""
+"""Guard ring, pad clamp and thick-oxide spacing check."""
 
 import argparse
 import sys
@@ -8,6 +8,9 @@ import klayout.db as db
 
 PIXELS = ("pixel", "pixel_b", "pixel_c")
 CELLS = (*PIXELS, "readout")
+
+# Space from the thick-oxide marker to diffusion or tap outside it (um)
+HVI_SPACE = 0.18
 SCHEMATIC = Path(__file__).resolve().parent.parent / "build" / "views" / "readout.spice"
 
 # SKY130 GDS layers
@@ -324,9 +327,35 @@ def pad_clamps(cell, schematic):
     return failures
 
 
+def thick_oxide_spacing(cell):
+    """Failures of diffusion or tap outside the thick-oxide marker that stands under 0.18 um from it.
+
+    The kit's rule is hvdifftap.23, which sign-off's DRC deck does not run.
+    """
+    hvi = cell.shapes["hvi"]
+    difftap = (cell.shapes["diff"] + cell.shapes["tap"]).merged()
+    gates = cell.shapes["diff"] & cell.shapes["poly"]
+    if hvi.is_empty() and not gates.is_empty():
+        return ["the cell has transistors but no thick-oxide marker (75/20), and every transistor here is a"
+                " thick-oxide one"]
+    outside = difftap - hvi
+    limit = round(HVI_SPACE / cell.dbu)
+    pairs = sorted(hvi.separation_check(outside, limit, False, db.Metrics.Euclidian).each(),
+                   key=lambda pair: (pair.bbox().center().x, pair.bbox().center().y))
+    failures = []
+    for pair in pairs:
+        centre = pair.bbox().center()
+        failures.append(f"diffusion or tap outside the thick-oxide marker at ({cell.um(centre.x)}, {cell.um(centre.y)}) um"
+                        f" is {cell.um(pair.distance())} um from it, under hvdifftap.23's {number(HVI_SPACE)} um")
+    if not failures:
+        print(f"{cell.name}: {outside.count()} pieces of diffusion and tap outside the thick-oxide marker keep"
+              f" {number(HVI_SPACE)} um from it")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python layout/check.py",
-                                     description="check a pixel cell's VM guard ring or the readout's pad clamps")
+                                     description="check a pixel cell's VM guard ring or the readout's pad clamps, and the thick-oxide spacing")
     parser.add_argument("cell", help=f"one of {', '.join(CELLS)}")
     parser.add_argument("gds")
     parser.add_argument("--schematic", default=str(SCHEMATIC), help="netlist with subcircuit readout, for its clamps")
@@ -336,6 +365,7 @@ def main(argv=None):
             raise LayoutError(f"unknown cell, not one of {', '.join(CELLS)}")
         cell = Cell(args.cell, args.gds)
         failures = guard_rings(cell) if args.cell in PIXELS else pad_clamps(cell, args.schematic)
+        failures += thick_oxide_spacing(cell)
     except LayoutError as error:
         failures = [str(error)]
     # Name the guard ring or the pad clamp only in a failure, since the planted faults look for those words

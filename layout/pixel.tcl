@@ -137,7 +137,10 @@ set nwell_margin 0.475
 set tap_to_nwell 0.45
 set nwell_space 2.0
 set ntap_to_ptap 1.07
-set lv_to_mv_tap 0.27
+# The thick-oxide marker ends 0.33 um past an n ring's centre line, and a tap
+# outside it keeps 0.18 um from it (hvdifftap.23).
+set n_ring_to_hvi 0.33
+set lv_tap_to_hvi 0.18
 set track_pitch 0.4
 set riser_pitch 0.45
 set plate_gap 1.2
@@ -247,12 +250,12 @@ set mrst_offset [expr {max(0.0, 0.42 - [size mrst l] / 2.0 - 0.145)}]
 line_up $row_reset [expr {$riser_rst_n + $mrst_offset - [size mrst l] / 2.0 - 0.815}]
 
 # Fix the island's columns
-# MLR's well keeps 2 um from MRB's, the island's LV tap keeps the LV to MV tap
-# spacing from the logic row's rings, and MLR's source stays right of MRST's
-# drain, which feeds it.
+# MLR's well keeps 2 um from MRB's, the island's LV tap keeps hvdifftap.23's
+# spacing from the thick-oxide marker round the logic row's rings, and MLR's
+# source stays right of MRST's drain, which feeds it.
 set mlr_l [size mlr l]
 set mlr_w [size mlr w]
-set island_left [expr {max([fet mna ring_right] + 2 * $tap_half + $lv_to_mv_tap, \
+set island_left [expr {max([fet mna ring_right] + $n_ring_to_hvi + $lv_tap_to_hvi + $tap_half, \
     $riser_rst_n + 0.435, [fet mrst right] - 1.74, \
     [fet mrb ring_right] + $nwell_margin + $nwell_space - $tap_to_nwell - $tap_half)}]
 set mlr_well_left [expr {$island_left + $tap_half + $tap_to_nwell}]

@@ -1,4 +1,4 @@
-"""Layout check of the VM guard ring and the pad clamps."""
+"""Layout check of the VM guard ring, the pad clamps and the thick-oxide spacing."""
 
 import re
 import subprocess
@@ -7,13 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from cases.check_layouts import NETLIST, Drawing, junction, pixel, readout, ring, wire
+from cases.check_layouts import NETLIST, Drawing, junction, pixel, readout, ring, tap, wire
 
 CHECK = Path(__file__).parent.parent / "layout" / "check.py"
 
 RING = re.compile(r"VM (.+?) at \((\S+), (\S+)\) to \((\S+), (\S+)\) um, (\S+) um2, inside a closed ring of VSS tap "
                   r"(\S+) x (\S+) um outside and (\S+) x (\S+) um inside")
 CLAMP = re.compile(r"diode on PAD, (\S+) from (\S+) to (\S+), (\S+) um2, (\S+) um")
+THICK_OXIDE = re.compile(r"diffusion or tap outside the thick-oxide marker at \((\S+), (\S+)\) um is (\S+) um from it, "
+                         r"under hvdifftap.23's 0.18 um")
 MISSING = "pad clamp XDCN, a diode_pw2nd_05v5 of 100 um2 from VSS to PAD, is missing"
 
 
@@ -240,6 +242,76 @@ def test_buffer_drain_is_no_clamp(tmp_path):
     assert status == 1
     assert clamps(output) == [("diode_pd2nw_05v5", "PAD", "VDD", 4.0, 8.0)]
     assert errors(output) == [f"Error: readout: {MISSING}"]
+
+
+# Thick-oxide spacing
+
+def lone_tap(drawing, spaces):
+    """Add a 1 x 2 um thick-oxide block right of the ring for each space, each with a tap that far to its right."""
+    for row, space in enumerate(spaces):
+        y = 10 + 3 * row
+        drawing.box("hvi", 12, y, 13, y + 2)
+        tap(drawing, 13 + space, y)
+    return drawing
+
+
+def too_near(output):
+    """[(x, y, space)] of the thick-oxide spacing failures of the printout."""
+    return [tuple(map(float, match)) for match in THICK_OXIDE.findall(output)]
+
+
+@pytest.mark.parametrize("space, passes", [(0.175, False), (0.179, False), (0.18, True), (0.25, True)])
+def test_tap_near_the_thick_oxide_marker(tmp_path, space, passes):
+    print(f"a tap outside the thick-oxide marker, {space} um from it")
+    status, output = check_pixel(tmp_path, lone_tap(pixel(), [space]))
+    if passes:
+        assert status == 0, output
+        assert "pieces of diffusion and tap outside the thick-oxide marker keep 0.18 um from it" in output
+    else:
+        assert status == 1
+        assert len(errors(output)) == 1
+        [(x, y, found)] = too_near(output)
+        assert found == space and abs(x - (13 + space / 2)) < 0.001 and 10 < y < 10.6
+
+
+@pytest.mark.parametrize("spaces", [(0.1, 0.15), (0.15, 0.1)])
+def test_every_tap_near_the_thick_oxide_marker_is_named(tmp_path, spaces):
+    print(f"two taps {spaces[0]} and {spaces[1]} um from two blocks of the thick-oxide marker")
+    status, output = check_pixel(tmp_path, lone_tap(pixel(), spaces))
+    assert status == 1
+    assert len(errors(output)) == 2
+    assert sorted((round((y - 10) // 3), found) for _, y, found in too_near(output)) == list(enumerate(spaces))
+
+
+def test_tap_across_the_thick_oxide_marker_edge_fails(tmp_path):
+    print("a tap that crosses the edge of the thick-oxide marker")
+    drawing = pixel()
+    drawing.box("hvi", 12, 10, 13, 12)
+    tap(drawing, 12.7, 10)
+    status, output = check_pixel(tmp_path, drawing)
+    assert status == 1
+    assert len(errors(output)) == 1
+    [(x, _, found)] = too_near(output)
+    assert (x, found) == (13, 0)
+
+
+def test_diffusion_inside_the_thick_oxide_marker_keeps_no_space(tmp_path):
+    print("a tap inside the thick-oxide marker, 0.05 um from its edge")
+    drawing = pixel()
+    drawing.box("hvi", 12, 10, 13, 12)
+    tap(drawing, 12.35, 10.5)
+    status, output = check_pixel(tmp_path, drawing)
+    assert status == 0, output
+
+
+def test_transistors_without_the_thick_oxide_marker_fail(tmp_path):
+    print("a readout whose nfet has no thick-oxide marker")
+    drawing = readout()
+    drawing.cell.shapes(drawing.layout.layer(75, 20)).clear()
+    status, output = check_readout(tmp_path, drawing)
+    assert status == 1
+    assert errors(output) == ["Error: readout: the cell has transistors but no thick-oxide marker (75/20), "
+                              "and every transistor here is a thick-oxide one"]
 
 
 # Inputs that stop the check

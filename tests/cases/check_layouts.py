@@ -85,8 +85,9 @@ def junction(drawing, x1, y1, x2, y2, net="VM", implant="nsdm", marker=True, cov
 
 
 def pfet_drain(drawing, x, y, net="VM"):
-    """A pfet in an n-well at x, y whose 0.7 x 2 um drain is on the net; returns the drain contact."""
+    """A thick-oxide pfet in an n-well at x, y whose 0.7 x 2 um drain is on the net; returns the drain contact."""
     drawing.box("nwell", x - 0.5, y - 0.5, x + 2.2, y + 2.5)
+    drawing.box("hvi", x - 0.5, y - 0.5, x + 2.2, y + 2.5)
     drawing.box("diff", x, y, x + 1.7, y + 2)
     drawing.box("psdm", x, y, x + 1.7, y + 2, IMPLANT)
     drawing.box("poly", x + 0.7, y - 0.3, x + 1.0, y + 2.3)
@@ -95,8 +96,9 @@ def pfet_drain(drawing, x, y, net="VM"):
 
 
 def nfet_drain(drawing, x, y, width, net="PAD"):
-    """An nfet at x, y whose drain, 1 um long and width um wide, is on the net."""
+    """A thick-oxide nfet at x, y whose drain, 1 um long and width um wide, is on the net."""
     drawing.box("diff", x, y, x + 2.5, y + width)
+    drawing.box("hvi", x, y, x + 2.5, y + width, 0.2)
     drawing.box("nsdm", x, y, x + 2.5, y + width, IMPLANT)
     drawing.box("poly", x + 1.0, y - 0.3, x + 1.5, y + width + 0.3)
     contact(drawing, x + 2.0, y + width / 2, net)

@@ -120,7 +120,7 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 |---|---|---|---|---|---|
 | pixel | 0.75 % | 0.82 / 16 um | 1.62 / 8 um | 0.747 % | 616.0 um2 |
 | pixel_b | 0.46 % | 3.57 / 16 um | 7.04 / 8 um | 0.459 % | 682.7 um2 |
-| pixel_c | 1.6 % | 0.42 / 8.86 um | 0.42 / 4.43 um | 1.584 % | 585.8 um2 |
+| pixel_c | 1.6 % | 0.42 / 8.85 um | 0.42 / 4.43 um | 1.584 % | 585.8 um2 |
 
 The predictions are those of CI-07fe8ce. The dark-current mirror's own threshold mismatch gives about 0.25 % that the sizer can't reduce, so pixel_b is sized for 0.46 %, and its earlier target of 0.38 % is out of reach (with ML and MRB at their largest widths pixel_b reads 0.443 %, Size Q in doc/sizing.rst).
 
@@ -142,11 +142,11 @@ The mirror stands in the photodiode's island. MK2 and MK1 are stacked over MLR i
 
 `layout/readout.tcl` draws the readout from its flat schematic, which `python -m arkmatch flatten` writes, because Netgen gives a flattened subcircuit's devices their default parameters. Its devices stand in rows, each column a follower over its own select logic, and its nets run on metal2 tracks between the rows and metal3 trunks across them. Both generators share the drawing procedures of `layout/draw.tcl`.
 
-Sign-off's LVS takes taps for wires and it does not run the kit's antenna rules, so `make test` runs two checks of the project's own on every layout first:
+Sign-off's LVS takes taps for wires, it does not run the kit's antenna rules, and its DRC deck does not run hvdifftap.23, so `make test` runs two checks of the project's own on every layout first:
 
 | Check | Command | Fails with |
 |---|---|---|
-| layout | `make layout-check` runs `layout/check.py`: in each pixel cell, a closed ring of substrate tap on VSS around every diffusion of VM; in the readout, on PAD, a `diode_pw2nd_05v5` to VSS and a `diode_pd2nw_05v5` to VDD of at least the schematic's areas | "guard ring" or "pad clamp" |
+| layout | `make layout-check` runs `layout/check.py`: in each pixel cell, a closed ring of substrate tap on VSS around every diffusion of VM; in the readout, on PAD, a `diode_pw2nd_05v5` to VSS and a `diode_pd2nw_05v5` to VDD of at least the schematic's areas; in every cell, 0.18 um from the thick-oxide marker to any diffusion or tap outside it (hvdifftap.23) | "guard ring", "pad clamp" or "thick-oxide marker" |
 | antenna | `make antenna` runs `layout/antenna.py`, which runs Magic's `antennacheck` through `layout/antenna.tcl` | "antenna" |
 
 Each check prints what it found and fails on a missing or garbled GDS as on a fault. The planted faults no_guard_ring and no_pad_clamps patch the generators so that `make layout-check` must fail.
