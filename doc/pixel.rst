@@ -10,6 +10,7 @@ from VM, where Vdelay is the reset's overshoot past Vsw, and the rate is f = Iph
 Runs named below:
 
 * **CI-07fe8ce** is ``.ci/run`` on a clean clone of commit 07fe8ce with an empty HOME: ``make test``, so sign-off at tt, ss and ff with 60 mismatch samples, on the pixel with the dark-current mirror and the sizes of ``arkmatch size`` for it.
+* **CI-4d8652b** is the same on commit 4d8652b, where pixel_c's island stands 0.095 um further right and its ML is 0.42/8.85 um (Dark-current mirror below).
 * **Hot M**, **Hot N** and **Hot O** are ``signoff sim signoff/pixel.toml`` of ``rate rate_b rate_c`` (``--at temp=85 --at iph=4p,1p,0``), ``reset reset_b reset_c`` (``--at temp=85``) and ``dark dark_b dark_c`` (``--at temp=-40,27,85``) at tt, ss and ff with no mismatch samples, on the extracted cells of commit 07fe8ce.
 * **Hot P** is ``signoff sim signoff/pixel.toml rate --corner tt --at temp=85`` with sign-off's 60 mismatch samples, on the pixel of commit 5b4d141, before the mirror.
 * **Hot S** is ``signoff sim signoff/pixel.toml rate --corner tt --at temp=85`` with sign-off's 60 mismatch samples, on the same pixel.
@@ -338,6 +339,8 @@ The photodiode's reverse current discharges VM as light does, and it grows about
      - MLR's length, so that both stack in MLR's column of the island. 1 um is too wide for the 625 um2 bounding box, and at 0.8 um the kit's model bin at ss gives MK2 an impact-ionization current of 1.4 times its drain current, which doubled the mirror's gain (Probe K4)
 
 The layout draws MK2 and MK1 over MLR in its column, with their rings and wells joined to MLR's, and D2 over the photodiode in the same p-well. The VSS ring of the island still closes around every diffusion of VM, now D1, MLR's drain and MK2's drain (``make layout-check``). The bounding box grew from 24.26 x 19.77 um to 24.26 x 25.39 um, 616.0 um2, so the fill factor fell from 3.53 % to 2.75 %. pixel_b is 682.7 um2 and pixel_c 585.8 um2, and the 625 um2 row holds the pixel alone.
+
+The island's VSS ring keeps 0.18 um from the thick-oxide marker round the logic row's rings (hvdifftap.23). Sign-off's DRC does not check that rule, and ``make layout-check`` holds every cell to it. In pixel_c, whose logic row ends furthest right, the rule sets the island's left edge, which the 0.27 um tap spacing alone would put 0.095 um further left. ``arkmatch size`` chooses ML 0.42/8.85 um for pixel_c as drawn now. pixel_c's figures in this section from CI-07fe8ce and Hot M to Hot O are of the earlier drawing, with ML at 0.42/8.86 um. In CI-4d8652b every row of pixel_c is met. Its rate at 4 pA reads 22.06, 19.49 and 25.17 Hz at tt, ss and ff, against 22.07, 19.50 and 25.17 Hz before, and its rate_hot, VM and junction_vm rows moved by one in the last digit printed here at most. The points at 1 pA and with no light of Hot M and the -40 C point of Hot O were not run again for pixel_c. Magic now extracts pixel_c's devices in another order (ML is X15, not X12), so sign-off's fixed seeds give each device other draws. Sigma of rate_dev then reads 0.946, 0.951 and 0.939, and the mean of rate_ratio 0.9955, 0.9958 and 0.9953, a change of about one standard error of the difference between two 60-sample draws.
 
 **Every row after the change.** CI-07fe8ce ran every row of the three cells at 27 C on the pixel with the mirror and the new sizes. All are met:
 

@@ -6,7 +6,7 @@ Sizing to a target
 With the dark-current mirror
 ----------------------------
 
-The dark-current mirror (``doc/pixel.rst``, Dark-current mirror) added MK1 and MK2, whose threshold mismatch the sizer can't reduce. Over tt, ss and ff they carry 10.1 to 13.6 % of the pixel's variance, 27.3 to 34.0 % of pixel_b's and 2.2 to 3.5 % of pixel_c's, and ML with MRB carry the rest but a few percent (CI-07fe8ce). ``make sizings`` on commit 07fe8ce chose these sizes, each checked for the rate and VM at every corner:
+The dark-current mirror (``doc/pixel.rst``, Dark-current mirror) added MK1 and MK2, whose threshold mismatch the sizer can't reduce. Over tt, ss and ff they carry 10.1 to 13.6 % of the pixel's variance, 27.3 to 34.0 % of pixel_b's and 2.2 to 3.5 % of pixel_c's, and ML with MRB carry the rest but a few percent (CI-07fe8ce). ``make sizings`` on commit 07fe8ce chose the sizes of pixel and pixel_b, and the sizer of CI-4d8652b chose pixel_c's for its island as drawn now (``doc/pixel.rst``, Dark-current mirror). Each was checked for the rate and VM at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +35,10 @@ The dark-current mirror (``doc/pixel.rst``, Dark-current mirror) added MK1 and M
    * - pixel_c
      - 1.6
      - 3
-     - 0.42 / 8.86
+     - 0.42 / 8.85
      - 0.42 / 4.43
      - 5.58
-     - 1.5838
+     - 1.5834
 
 pixel_b's target was 0.38 %. With the mirror the sizer stops on it at once: with ML and MRB at their largest widths, 4 and 8.5 um, the base budget gives 0.382 % at ff, and the devices it does not size give 0.253 % alone. Drawn at those widths, pixel_b reads 0.443 %, where a target of 0.40 % stopped after two rounds. The 0.46 % target was chosen while D2 was 3.7 um, when a target of 0.45 % ended its four rounds at 0.4518 % (``make sizings`` on that working tree, before commit 07fe8ce). With the final 3.6 um D2 a target of 0.45 % is met in three rounds at 0.4497 %, and 0.46 % was kept. The targets now span 0.46 to 1.6 %, a factor of 3.5.
 

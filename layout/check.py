@@ -330,7 +330,7 @@ def pad_clamps(cell, schematic):
 def thick_oxide_spacing(cell):
     """Failures of diffusion or tap outside the thick-oxide marker that stands under 0.18 um from it.
 
-    The kit's rule is hvdifftap.23, which sign-off's DRC deck does not run.
+    The kit's rule is hvdifftap.23, which sign-off's DRC does not check.
     """
     hvi = cell.shapes["hvi"]
     difftap = (cell.shapes["diff"] + cell.shapes["tap"]).merged()

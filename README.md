@@ -116,13 +116,13 @@ The rate bench's post script is told its cell and prints `rate_ratio` (rate over
 
 `python -m arkmatch size --cell CELL --target X` widens ML and MRB, which carry almost all of the budget, so that the predicted sigma/mean at the worst corner is at most X percent with the least gate area, and shortens both together once both are at their least width. It starts from `sizings/plan.toml`, draws, extracts and budgets each trial, checks the rate and VM at every corner, and writes `build/sizings/CELL.toml`. The committed sizings are its output, and sign-off compares them with the rebuilt copies. The same schematic, layout generator and benches serve the three cells, and the decks `benches/rate_b.spice`, `reset_b.spice`, `dark_b.spice`, `rate_c.spice`, `reset_c.spice` and `dark_c.spice` are the nominal ones with the cell's name put in by the Makefile.
 
-| Cell | Target | ML | MRB | Predicted at ff (Predict V) | Cell (GDS bounding box) |
+| Cell | Target | ML | MRB | Predicted at ff | Cell (GDS bounding box) |
 |---|---|---|---|---|---|
 | pixel | 0.75 % | 0.82 / 16 um | 1.62 / 8 um | 0.747 % | 616.0 um2 |
 | pixel_b | 0.46 % | 3.57 / 16 um | 7.04 / 8 um | 0.459 % | 682.7 um2 |
-| pixel_c | 1.6 % | 0.42 / 8.85 um | 0.42 / 4.43 um | 1.584 % | 585.8 um2 |
+| pixel_c | 1.6 % | 0.42 / 8.85 um | 0.42 / 4.43 um | 1.583 % | 585.8 um2 |
 
-The predictions are those of CI-07fe8ce. The dark-current mirror's own threshold mismatch gives about 0.25 % that the sizer can't reduce, so pixel_b is sized for 0.46 %, and its earlier target of 0.38 % is out of reach (with ML and MRB at their largest widths pixel_b reads 0.443 %, Size Q in doc/sizing.rst).
+The predictions are those of CI-4d8652b (doc/pixel.rst). The dark-current mirror's own threshold mismatch gives about 0.25 % that the sizer can't reduce, so pixel_b is sized for 0.46 %, and its earlier target of 0.38 % is out of reach (with ML and MRB at their largest widths pixel_b reads 0.443 %, Size Q in doc/sizing.rst).
 
 [doc/sizing.rst](doc/sizing.rst) gives the method, each sizing's predicted and measured sigma/mean at every corner, and the comparison with a grid search.
 
@@ -142,7 +142,7 @@ The mirror stands in the photodiode's island. MK2 and MK1 are stacked over MLR i
 
 `layout/readout.tcl` draws the readout from its flat schematic, which `python -m arkmatch flatten` writes, because Netgen gives a flattened subcircuit's devices their default parameters. Its devices stand in rows, each column a follower over its own select logic, and its nets run on metal2 tracks between the rows and metal3 trunks across them. Both generators share the drawing procedures of `layout/draw.tcl`.
 
-Sign-off's LVS takes taps for wires, it does not run the kit's antenna rules, and its DRC deck does not run hvdifftap.23, so `make test` runs two checks of the project's own on every layout first:
+Sign-off's LVS takes taps for wires, it does not run the kit's antenna rules, and its DRC does not check hvdifftap.23, so `make test` runs two checks of the project's own on every layout first:
 
 | Check | Command | Fails with |
 |---|---|---|
