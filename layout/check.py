@@ -8,10 +8,10 @@ import klayout.db as db
 
 PIXELS = ("pixel", "pixel_b", "pixel_c")
 CELLS = (*PIXELS, "readout")
+SCHEMATIC = Path(__file__).resolve().parent.parent / "build" / "views" / "readout.spice"
 
 # Space from the thick-oxide marker to diffusion or tap outside it (um)
 HVI_SPACE = 0.18
-SCHEMATIC = Path(__file__).resolve().parent.parent / "build" / "views" / "readout.spice"
 
 # SKY130 GDS layers
 LAYERS = {
@@ -355,7 +355,8 @@ def thick_oxide_spacing(cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python layout/check.py",
-                                     description="check a pixel cell's VM guard ring or the readout's pad clamps, and the thick-oxide spacing")
+                                     description="check a pixel cell's VM guard ring or the readout's pad clamps, "
+                                                 "and every cell's thick-oxide spacing")
     parser.add_argument("cell", help=f"one of {', '.join(CELLS)}")
     parser.add_argument("gds")
     parser.add_argument("--schematic", default=str(SCHEMATIC), help="netlist with subcircuit readout, for its clamps")

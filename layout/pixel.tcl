@@ -919,10 +919,11 @@ riser $trunk_x $trunk_low $jog_y
 # Close the gap between the trunk's via2 landing and VM's column
 # The landing stands 0.06 um proud of the jog, so a column less than 0.14 um
 # from its side leaves a notch too narrow for metal2.
-set landing_side [expr {[grid $trunk_x] + ($island_vm_x > $trunk_x ? 0.14 : -0.14)}]
-set column_side [expr {[grid $island_vm_x] + ($island_vm_x > $trunk_x ? -0.13 : 0.13)}]
-set notch [expr {abs($column_side - $landing_side)}]
-if {$notch > 0.001 && $notch < 0.14 && ($column_side - $landing_side) * ($island_vm_x - $trunk_x) > 0} {
+set toward [expr {$island_vm_x > $trunk_x ? 1 : -1}]
+set landing_side [expr {[grid $trunk_x] + $toward * 0.14}]
+set column_side [expr {[grid $island_vm_x] - $toward * 0.13}]
+set notch [expr {$toward * ($column_side - $landing_side)}]
+if {$notch > 0.001 && $notch < 0.14} {
     rect metal2 $landing_side [expr {$jog_y - 0.19}] $column_side [expr {$jog_y + 0.19}]
 }
 
