@@ -247,7 +247,10 @@ def test_buffer_drain_is_no_clamp(tmp_path):
 # Thick-oxide spacing
 
 def lone_tap(drawing, spaces):
-    """Add a 1 x 2 um thick-oxide block right of the ring for each space, each with a tap that far to its right."""
+    """Add a 1 x 2 um thick-oxide block right of the ring for each space, each with a tap that far right of it.
+
+    A negative space puts the tap's left edge inside the block, across its edge or wholly in it.
+    """
     for row, space in enumerate(spaces):
         y = 10 + 3 * row
         drawing.box("hvi", 12, y, 13, y + 2)
@@ -260,18 +263,20 @@ def too_near(output):
     return [tuple(map(float, match)) for match in THICK_OXIDE.findall(output)]
 
 
-@pytest.mark.parametrize("space, passes", [(0.175, False), (0.179, False), (0.18, True), (0.25, True)])
-def test_tap_near_the_thick_oxide_marker(tmp_path, space, passes):
-    print(f"a tap outside the thick-oxide marker, {space} um from it")
-    status, output = check_pixel(tmp_path, lone_tap(pixel(), [space]))
-    if passes:
+@pytest.mark.parametrize("offset, found", [
+    (0.175, 0.175), (0.179, 0.179), (0.18, None), (0.25, None), (-0.3, 0.0), (-0.65, None),
+])
+def test_tap_near_the_thick_oxide_marker(tmp_path, offset, found):
+    print(f"a tap whose left edge lies {offset} um right of the thick-oxide marker's edge")
+    status, output = check_pixel(tmp_path, lone_tap(pixel(), [offset]))
+    if found is None:
         assert status == 0, output
         assert "pieces of diffusion and tap outside the thick-oxide marker keep 0.18 um from it" in output
     else:
         assert status == 1
         assert len(errors(output)) == 1
-        [(x, y, found)] = too_near(output)
-        assert found == space and abs(x - (13 + space / 2)) < 0.001 and 10 < y < 10.6
+        [(x, y, space)] = too_near(output)
+        assert space == found and abs(x - (13 + found / 2)) < 0.001 and 10 < y < 10.6
 
 
 @pytest.mark.parametrize("spaces", [(0.1, 0.15), (0.15, 0.1)])
@@ -281,27 +286,6 @@ def test_every_tap_near_the_thick_oxide_marker_is_named(tmp_path, spaces):
     assert status == 1
     assert len(errors(output)) == 2
     assert sorted((round((y - 10) // 3), found) for _, y, found in too_near(output)) == list(enumerate(spaces))
-
-
-def test_tap_across_the_thick_oxide_marker_edge_fails(tmp_path):
-    print("a tap that crosses the edge of the thick-oxide marker")
-    drawing = pixel()
-    drawing.box("hvi", 12, 10, 13, 12)
-    tap(drawing, 12.7, 10)
-    status, output = check_pixel(tmp_path, drawing)
-    assert status == 1
-    assert len(errors(output)) == 1
-    [(x, _, found)] = too_near(output)
-    assert (x, found) == (13, 0)
-
-
-def test_diffusion_inside_the_thick_oxide_marker_keeps_no_space(tmp_path):
-    print("a tap inside the thick-oxide marker, 0.05 um from its edge")
-    drawing = pixel()
-    drawing.box("hvi", 12, 10, 13, 12)
-    tap(drawing, 12.35, 10.5)
-    status, output = check_pixel(tmp_path, drawing)
-    assert status == 0, output
 
 
 def test_transistors_without_the_thick_oxide_marker_fail(tmp_path):
